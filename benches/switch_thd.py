@@ -1,0 +1,77 @@
+# ==============================================================================
+# switch_thd.py  THD of the sampled differential input
+# ==============================================================================
+import os
+import sys
+
+import numpy as np
+
+SAMPLES = 128
+TONE_BIN = 3
+WARMUP = 8
+HARMONICS = range(2, 6)
+PERIOD = 25e-9
+
+
+def fail(message):
+    print(f"switch_thd: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def read_record(path):
+    if not os.path.isfile(path):
+        fail(f"no sample record at {path}")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        fail(f"unreadable sample record: {error}")
+    if data.shape[1] < 6:
+        fail("sample record has fewer than three signals")
+    return data[:, 0], data[:, 1], data[:, 3], data[:, 5]
+
+
+def sample_times(time, phi1):
+    # Sample where phi1 falls through 90 % of its high level, while the
+    # top-plate switch is still fully on; the charge is frozen just after.
+    high = np.max(phi1)
+    level = 0.9 * high
+    above = phi1 >= level
+    falling = np.nonzero(above[:-1] & ~above[1:])[0]
+    times = []
+    for index in falling:
+        fraction = (phi1[index] - level) / (phi1[index] - phi1[index + 1])
+        times.append(time[index] + fraction * (time[index + 1] - time[index]))
+    return np.array(times)
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    time, phi1, sample_p, sample_n = read_record(os.path.join(folder, "switch_samples.txt"))
+
+    # one sample per clock cycle, warm-up cycles dropped
+    edges = sample_times(time, phi1)
+    if len(edges) < WARMUP + SAMPLES:
+        fail(f"only {len(edges)} phi1 edges, {WARMUP + SAMPLES} needed")
+    edges = edges[WARMUP:WARMUP + SAMPLES]
+    if np.any(np.abs(np.diff(edges) - PERIOD) > 0.02 * PERIOD):
+        fail("phi1 edges are not one clock period apart")
+    differential = np.interp(edges, time, sample_p) - np.interp(edges, time, sample_n)
+
+    spectrum = np.abs(np.fft.rfft(differential - np.mean(differential))) ** 2
+    fundamental = spectrum[TONE_BIN]
+    harmonic = 0.0
+    for order in HARMONICS:
+        index = (order * TONE_BIN) % SAMPLES
+        if index > SAMPLES // 2:
+            index = SAMPLES - index
+        harmonic += spectrum[index]
+    if fundamental <= 0:
+        fail("no fundamental in the sample record")
+
+    amplitude = 2 * np.sqrt(fundamental) / SAMPLES
+    print(f"sampled_vpp_diff = {2 * amplitude:.4f}")
+    print(f"thd_db = {10 * np.log10(harmonic / fundamental):.2f}")
+
+
+if __name__ == "__main__":
+    main()

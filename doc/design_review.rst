@@ -1,0 +1,122 @@
+=============================
+Shevra design review findings
+=============================
+
+1. Findings
+===========
+
+The plan was reviewed before design work, by hand calculation and short behavioural
+loop models, and each finding below was then closed in the plan, the circuit or the
+measurement. The table lists every finding with its failing case, severity, fix and the
+test or run that covers it. A cover marked pending is listed in the pending list that CI
+prints, with its reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A 5 mV comparator offset sigma (0.17 step) lowered the ideal SQNR to a median of
+       60 to 61 dB, with an in-band second harmonic at -59 dBc.
+     - serious
+     - Offset-stored preamplifier ahead of each StrongARM, whose auto-zero capacitor also
+       samples the ladder tap. Budget 0.05 step sigma with kickback.
+     - comparator bench (offset_mv). Threshold characterisation inside the model bench is
+       pending with the model.
+   * - 2
+     - A plain correlation at 1.1 MHz read the -20 dBFS tone (-49.5 dBFS with no ripple),
+       and the sinc3 droop hid 8.9 dB of a real spur.
+     - serious
+     - DC, tone and ripple fitted together by least squares and corrected for the
+       decimation filter, tone on a whole number of cycles.
+     - pytest: a -50 dBFS spur through the ideal loop reads -50 dBFS within 0.5 dB, four
+       records with no ripple read below -65 dBFS.
+   * - 3
+     - A 32-sample residual spread 1.6 to 2.1 dB, so a 3 dB agreement bound failed by
+       chance in 40 to 50% of CI runs.
+     - serious
+     - 1024-cycle transistor record as two 512-cycle segments, compared with the median
+       of the noise-free model over 32 start states.
+     - modulator bench (record in place). The model side is pending with the model.
+   * - 4
+     - A cycle costs 3 to 5 s of CPU, not 2 s, which put CI over 120 minutes on 2 cores.
+     - serious
+     - Device budget per cell, CPU time per cycle measured and printed, long benches set
+       minutes, faults aimed at short benches.
+     - modulator bench (devices, cpu_s_per_cycle), figures in the README.
+   * - 5
+     - A summer reset on phi2 landed during regeneration, 0.1 to 0.4 ns after the latch
+       edge.
+     - serious
+     - Separate phase phi2r, 1.5 ns after the latch edge, resets the summer and
+       auto-zeroes the preamplifiers.
+     - modulator bench (late_decisions must be 0).
+   * - 6
+     - Seven StrongARMs kicked a floating summing node by 117 mV common mode and 33 mV
+       differential.
+     - serious
+     - Preamplifiers isolate the latches from the summing node, which stays untouched
+       until phi2r.
+     - comparator bench with a summer stand-in. The whole-quantizer threshold
+       characterisation is pending with the model.
+   * - 7
+     - The DAC closed on the previous code for about 2.7 ns, and x1 peaked at 0.35 V.
+     - moderate
+     - DAC reference switches close on phi2v once POS/NEG are valid. The clock devices of
+       each tri-state driver sit next to the plate.
+     - modulator bench (x1_peak_v). The flow bound on T to POS/NEG is pending with the
+       flow.
+   * - 8
+     - Transmission gates at mid-supply do not conduct at slow_cold.
+     - moderate
+     - Top plates at VCMI near ground with NMOS switches, zero units on VREFN, mid-supply
+       switches with long-channel NMOS beside the PMOS.
+     - modulator and startup benches at slow_cold. Switch table in the datasheet.
+   * - 9
+     - The thermal noise line assumed a noiseless folded cascode.
+     - moderate
+     - Table 5 carries -73 dBc and the model takes its noise from .noise at each corner.
+     - pending with the model.
+   * - 10
+     - The second integrator swings as much as the first.
+     - minor
+     - OTA2 keeps +/-0.5 V differential at slow_cold.
+     - modulator bench (x2_peak_v).
+   * - 11
+     - The latch-to-DAC path left less settling time at 45% duty.
+     - minor
+     - phi2v at latch + 3.8 ns, at least 7 ns of settling.
+     - pending with the flow and the 45% duty make target.
+   * - 12
+     - Slow bridge delays at every corner hide the fast race between the DAC switches
+       opening and the pointer moving.
+     - minor
+     - Bridge delays at each corner from the standard-cell Liberty of the matching corner.
+     - modulator bench at fast_hot (delays from the fast Liberty).
+   * - 13
+     - A diode-loaded preamplifier auto-zeroes near 0.55 V, too low for an NMOS StrongARM
+       at slow_cold.
+     - moderate
+     - Resistive or current-source preamplifier loads with common-mode control.
+     - comparator bench at slow_cold, modulator bench late_decisions at slow_cold.
+   * - 14
+     - The 1024-cycle main record as one serial run took 53 to 88 minutes.
+     - moderate
+     - Two 512-cycle segments run in parallel from set start states, residuals pooled.
+     - modulator bench (cpu_s_per_cycle, wall time in the README).
+   * - 15
+     - The latch-to-DAC budget was 3.3 ns against phi2v at 3.5 ns.
+     - minor
+     - phi2v at latch + 3.8 ns.
+     - pending with the flow's bound on T to POS/NEG.
+   * - 16
+     - A ripple fit with the tone near 1.1 MHz or a record under 256 cycles read above
+       -55 dBFS on an ideal loop.
+     - minor
+     - Tone at 0.3125 MHz, record 256 cycles.
+     - pytest cases with no ripple at that tone and record.

@@ -1,0 +1,290 @@
+# ==============================================================================
+# bench.py  Whole-modulator decks and their runs
+# ==============================================================================
+
+import os
+import resource
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import decimation, rawfile
+
+PERIOD = 25e-9
+EDGE = 100e-12
+PARENTS = ("integrator1", "integrator2", "quantizer", "shevra")
+BITS = ("dout2", "dout1", "dout0")
+THERMOMETER = tuple(f"t{i}" for i in range(7))
+
+
+# Switched-capacitor nodes have no DC path, so the operating point is solved
+# with these nodes held at their settled values and rshunt on the rest.
+OPERATING_POINT = {
+    "xdut.xint1.ainp": 0.24, "xdut.xint1.ainn": 0.24,
+    "xdut.xint2.ainp": 0.24, "xdut.xint2.ainn": 0.24,
+    "xdut.x1p": 0.6, "xdut.x1n": 0.6, "xdut.x2p": 0.6, "xdut.x2n": 0.6,
+    "xdut.xint1.xota.vcmfb": 0.41, "xdut.xint2.xota.vcmfb": 0.41,
+    "xdut.sump": 0.6, "xdut.sumn": 0.6,
+}
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclass
+class Stimulus:
+    cycles: int                       # simulated clock cycles
+    amplitude: float                  # peak differential volts
+    frequency: float
+    phase: float = 0.0
+    ripple_vpp: float = 0.0
+    ripple_frequency: float = 1.1e6
+    start: dict = field(default_factory=dict)   # .ic node voltages
+    ramp: float = 0.0                 # supply ramp time from zero, seconds
+    saves: tuple = ()                 # extra nodes to keep
+    method: str = "trap"              # gear where the supplies ramp
+
+
+CORNERS = {
+    "typical":   ("tt", 1.2, 27, "typ"),
+    "slow_cold": ("ss", 1.08, -20, "wcs"),
+    "fast_hot":  ("ff", 1.32, 85, "bcs"),
+}
+LEAVES = ("clockgen", "bootstrap", "integrator1_array", "ota1", "integrator2_array",
+          "ota2", "summer", "ladder", "comparator")
+
+
+def environment():
+    """Corner settings from signoff."""
+    names = ("DIR", "HEADER", "NETLIST", "CORNER", "VDD", "VDDD", "TEMP")
+    found = {name: os.environ.get("SIGNOFF_" + name) for name in names}
+    missing = [name for name, value in found.items() if not value]
+    if missing:
+        raise BenchError(f"missing SIGNOFF_{', SIGNOFF_'.join(missing)}")
+    return found
+
+
+def standalone(root, corner, vdd=None, temp=None):
+    """The same settings for a run from make, outside signoff."""
+    if corner in CORNERS:
+        process, nominal, nominal_temp, passive = CORNERS[corner]
+    elif corner in ("tt", "ss", "ff"):
+        process = corner
+        name = {"tt": "typical", "ss": "slow_cold", "ff": "fast_hot"}[corner]
+        _, nominal, nominal_temp, passive = CORNERS[name]
+        corner = name
+    else:
+        raise BenchError(f"unknown corner {corner}")
+    vdd = nominal if vdd is None else vdd
+    temp = nominal_temp if temp is None else temp
+    folder = Path(root) / "build" / "tran" / f"{corner}_{vdd}V_{temp}C"
+    folder.mkdir(parents=True, exist_ok=True)
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    mos = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff"}[process]
+    header = [f"* {corner} at {vdd} V, {temp} C",
+              f".lib {models / 'cornerMOSlv.lib'} {mos}",
+              f".lib {models / 'cornerRES.lib'} res_{passive}",
+              f".lib {models / 'cornerCAP.lib'} cap_{passive}",
+              f".temp {temp}", f".param vdd={vdd}", f".param vddd={vdd}"]
+    (folder / "header.spice").write_text("\n".join(header) + "\n")
+    cells = [(Path(root) / "cells" / f"{leaf}.sp").read_text() for leaf in LEAVES]
+    (folder / "cells.spice").write_text("\n".join(cells))
+    return {"DIR": str(folder), "HEADER": str(folder / "header.spice"),
+            "NETLIST": str(folder / "cells.spice"), "CORNER": corner,
+            "VDD": str(vdd), "VDDD": str(vdd), "TEMP": str(temp)}
+
+
+def bridge_delays(root, corner):
+    path = Path(root) / "build" / "cosim" / f"delay_{corner}.txt"
+    words = path.read_text().split()
+    if len(words) != 2:
+        raise BenchError(f"{path}: expected delay and slew")
+    return float(words[0]) * 1e-9, float(words[1]) * 1e-9
+
+
+def spiceinit(folder):
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
+    for model in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
+        if not (kit / model).exists():
+            raise BenchError(f"missing {kit / model}")
+        lines.append(f"osdi {kit / model}")
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def deck(env, root, stimulus, delay, slew):
+    vdd = float(env["VDD"])
+    vddd = float(env["VDDD"])
+    stop = stimulus.cycles * PERIOD
+    half = stimulus.amplitude / 2
+    degrees = np.degrees(stimulus.phase)
+    cosim = Path(root) / "build" / "cosim" / "dwa_cosim.so"
+    if not cosim.exists():
+        raise BenchError(f"missing {cosim}: run make cosim")
+    parents = "\n".join(f".include {Path(root) / 'cells' / (p + '.sp')}" for p in PARENTS)
+    supply_a = f"dc {vdd}"
+    if stimulus.ripple_vpp:
+        supply_a = f"dc {vdd} sin({vdd} {stimulus.ripple_vpp / 2} {stimulus.ripple_frequency})"
+    supply_d = f"dc {vddd}"
+    reset = PERIOD
+    if stimulus.ramp:
+        supply_a = f"pwl(0 0 {stimulus.ramp} {vdd})"
+        supply_d = f"pwl(0 0 {stimulus.ramp} {vddd})"
+        reset = stimulus.ramp + PERIOD
+    nodes = dict(OPERATING_POINT)
+    nodes.update(stimulus.start)
+    start = " ".join(f"v({node})={value}" for node, value in nodes.items())
+    ics = f".ic {start}" if start else ""
+    saves = " ".join(
+        ["v(clk)", "v(phi2d)", "v(xdut.phi2r)", "v(xdut.x1p)", "v(xdut.x1n)",
+         "v(xdut.x2p)", "v(xdut.x2n)", "i(vvdda)"]
+        + [f"v({b})" for b in BITS] + [f"v({t})" for t in THERMOMETER]
+        + [f"v({node})" for node in stimulus.saves])
+    return f"""* shevra modulator run
+.include {env['HEADER']}
+.include {env['NETLIST']}
+{parents}
+
+* supplies
+vvdda vdda_pin 0 {supply_a}
+rvdda vdda_pin vdda 0.2
+vvddd vddd_pin 0 {supply_d}
+rvddd vddd_pin vddd 0.2
+vvssa vssa 0 0
+vvssd vssd 0 0
+
+* references, 20 ohm and 50 pF at each pin
+vrefp refp_src 0 0.933
+rrefp refp_src vrefp 20
+crefp vrefp 0 50p
+vrefn refn_src 0 0.267
+rrefn refn_src vrefn 20
+crefn vrefn 0 50p
+vvcm vcm_src 0 0.6
+rvcm vcm_src vcm 20
+cvcm vcm 0 50p
+
+* bias, 10 uA with 1 Mohm source resistance
+ibias 0 ibias 10u
+rbias ibias 0 1meg
+
+* input, 100 ohm per side
+vinp inp_src 0 sin(0.6 {half} {stimulus.frequency} 0 0 {degrees})
+rinp inp_src vinp 100
+vinn inn_src 0 sin(0.6 {-half} {stimulus.frequency} 0 0 {degrees})
+rinn inn_src vinn 100
+
+* clock and reset at VDDD levels
+vclk clk 0 pulse(0 {vddd} 0 {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})
+vrst rst_n 0 pwl(0 0 {reset} 0 {reset + EDGE} {vddd})
+
+xdut vinp vinn vrefp vrefn vcm ibias clk phi2d
++ t6 t5 t4 t3 t2 t1 t0
++ pos7 pos6 pos5 pos4 pos3 pos2 pos1 pos0 neg7 neg6 neg5 neg4 neg3 neg2 neg1 neg0
++ vdda vssa vddd vssd shevra
+
+* DWA logic, delays from the standard-cell Liberty of this corner
+ain [rst_n phi2d t6 t5 t4 t3 t2 t1 t0] [d_rst d_clk d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0] input_bridge
+.model input_bridge adc_bridge in_low={0.4 * vddd} in_high={0.6 * vddd} rise_delay=1e-12 fall_delay=1e-12
+adwa [d_rst d_clk d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0]
++ [d_o2 d_o1 d_o0 d_n7 d_n6 d_n5 d_n4 d_n3 d_n2 d_n1 d_n0 d_p7 d_p6 d_p5 d_p4 d_p3 d_p2 d_p1 d_p0] dwa_logic
+.model dwa_logic d_cosim simulation="{cosim}" delay={delay}
+aout [d_o2 d_o1 d_o0 d_n7 d_n6 d_n5 d_n4 d_n3 d_n2 d_n1 d_n0 d_p7 d_p6 d_p5 d_p4 d_p3 d_p2 d_p1 d_p0]
++ [dout2 dout1 dout0 neg7 neg6 neg5 neg4 neg3 neg2 neg1 neg0 pos7 pos6 pos5 pos4 pos3 pos2 pos1 pos0] output_bridge
+.model output_bridge dac_bridge out_low=0 out_high={vddd} t_rise={slew} t_fall={slew}
+
+{ics}
+.options klu method={stimulus.method} reltol=3e-3 abstol=1e-10 vntol=1e-4 rshunt=1e12
+.tran 10p {stop} 0 {PERIOD / 5}
+.save {saves}
+.end
+"""
+
+
+@dataclass
+class Run:
+    folder: Path
+    cpu_s: float
+    cycles: int
+
+
+def start(folder, text, cycles):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    (folder / "run.sp").write_text(text)
+    log = open(folder / "run.log", "w")
+    process = subprocess.Popen(["ngspice", "-b", "-r", "run.raw", "run.sp"],
+                               cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    return process, Run(folder, 0.0, cycles)
+
+
+def wait(jobs):
+    """Wait for every process; CPU time is taken from each child's rusage."""
+    runs = []
+    failed = []
+    for process, run in jobs:
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        run.cpu_s = usage.ru_utime + usage.ru_stime
+        log = (run.folder / "run.log").read_text(errors="replace")
+        if process.returncode != 0 or "error" in log.lower() and "simulation interrupted" in log.lower():
+            failed.append(f"{run.folder}: ngspice exit {process.returncode}")
+        for line in log.splitlines():
+            lowered = line.lower()
+            if lowered.startswith("error") or "timestep too small" in lowered:
+                failed.append(f"{run.folder}: {line.strip()}")
+        runs.append(run)
+    if failed:
+        raise BenchError("; ".join(failed))
+    return runs
+
+
+@dataclass
+class Record:
+    codes: np.ndarray                 # one code a cycle, captured on falling CLK
+    vdda_mw: float
+    late_decisions: int
+    x1_peak_v: float
+    x2_peak_v: float
+
+
+def analyse(run, vdd, settle_cycles):
+    data = rawfile.read(run.folder / "run.raw")
+    t = data["time"]
+    vddd = float(np.max(data["v(clk)"]))
+    if vddd < 0.5:
+        raise BenchError("clock never rose")
+    _, codes = decimation.capture(t, data["v(clk)"], [data[f"v({b})"] for b in BITS], vddd)
+    settle = settle_cycles * PERIOD
+
+    # power over the converting part only
+    keep = t >= settle
+    current = -data["i(vvdda)"][keep]
+    mean_current = np.trapezoid(current, t[keep]) / (t[keep][-1] - t[keep][0])
+    vdda_mw = mean_current * vdd * 1e3
+
+    # T bits must hold from phi2r rising to the end of phase 2
+    phi2r = data["v(xdut.phi2r)"]
+    rises = decimation.crossings(t, phi2r, vdd / 2, rising=True)
+    falls = decimation.crossings(t, phi2r, vdd / 2, rising=False)
+    late = 0
+    for rise in rises[rises > settle]:
+        after = falls[falls > rise]
+        if not len(after):
+            break
+        stop = after[0] - 20e-12
+        for name in THERMOMETER:
+            bit = data[f"v({name})"]
+            window = (t >= rise) & (t <= stop)
+            levels = np.concatenate([[np.interp(rise, t, bit)], bit[window], [np.interp(stop, t, bit)]]) > vdd / 2
+            if np.any(levels != levels[0]):
+                late += 1
+
+    x1 = data["v(xdut.x1p)"] - data["v(xdut.x1n)"]
+    x2 = data["v(xdut.x2p)"] - data["v(xdut.x2n)"]
+    return Record(codes[settle_cycles:], vdda_mw, late,
+                  float(np.max(np.abs(x1[keep]))), float(np.max(np.abs(x2[keep]))))
