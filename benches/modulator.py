@@ -19,7 +19,7 @@ from shevra import bench, decimation, fit, netlist  # noqa: E402
 # Record: 2 x 512 converting cycles. Each segment first settles, then fills
 # the sinc3 window, so 32 whole decimated samples remain per segment.
 RECORD = 512
-SETTLE = 16
+SETTLE = 8
 FILL = 46 - 16
 CYCLES = SETTLE + FILL + RECORD
 TONE = 2 / RECORD * decimation.FS            # 2 cycles in 512, 0.156 MHz

@@ -16,7 +16,7 @@ from shevra import bench, decimation, fit  # noqa: E402
 # 256 converting cycles after settling and the sinc3 fill. The tone sits on
 # 2 whole cycles of the record, away from the ripple bin.
 RECORD = 256
-SETTLE = 16
+SETTLE = 8
 FILL = 46 - 16
 CYCLES = SETTLE + FILL + RECORD
 TONE = 2 / RECORD * decimation.FS            # 0.3125 MHz

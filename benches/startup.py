@@ -34,9 +34,8 @@ def main():
     delay, slew = bench.bridge_delays(ROOT, env["CORNER"])
     work = Path(env["DIR"])
     vdd = float(env["VDD"])
-    # Trapezoidal integration stopped on a timestep too small during the ramp.
     stimulus = bench.Stimulus(cycles=CYCLES, amplitude=0.0, frequency=1e5, ramp=RAMP,
-                              saves=("xdut.gatep", "vinp", "xdut.phi1d"), method="gear")
+                              saves=("xdut.gatep", "vinp", "xdut.phi1d"))
     job = bench.start(work / "startup", bench.deck(env, ROOT, stimulus, delay, slew), CYCLES)
     run, = bench.wait([job])
     data = rawfile.read(run.folder / "run.raw")

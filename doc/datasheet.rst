@@ -78,4 +78,61 @@ phi2v   latch + 3.8 ns                with phi2               DAC reference driv
 phi2d   with phi2                     0.3 ns after phi2       DWA pointer and DOUT
 ======  ============================  ======================  ==========================
 
-BLOCKS_SECTION
+4. Blocks
+=========
+
+Each block is one subcircuit under cells/. The parents integrator1, integrator2,
+quantizer and shevra hold no devices of their own. The table gives each leaf cell's
+devices and its VDDA current at the typical corner, from its own bench.
+
+==================  ===================================================  ======  ========  ========
+Cell                Function                                             MOS     Passive   VDDA uA
+==================  ===================================================  ======  ========  ========
+clockgen            CLK to seven phases and complements                  78      6         87
+bootstrap           constant-Vgs gate for 9 input switches (x2)          10      1         5
+integrator1_array   8 DAC units with drivers, Ci1, top plates, Cg        120     34        0
+ota1                folded cascode, PMOS input, SC CMFB, IBIAS diode     31      4         427
+integrator2_array   Cs2, Ci2 and switches                                12      8         0
+ota2                as ota1, scaled                                      30      4         150
+summer              Cff0, Cff1, Cff2 with switches, reset on phi2r       20      6         0
+ladder              rppd string with 7 decoupled taps                    0       15        0
+comparator          auto-zeroed preamplifier, StrongARM, SR latch (x7)   35      8         20
+==================  ===================================================  ======  ========  ========
+
+The analog top holds 556 transistors. The clock generator (78 against about 70), the
+comparator (35 against about 30) and the ladder (15 against about 10) are over their
+device budgets. The DAC reference drivers are tri-state inverters on VREFP and VREFN whose
+clock devices (phi2v, phi2vb) sit next to the plate, and their data inputs come from one
+VDDD inverter per POS and NEG line.
+
+The OTA figures below are open loop with the integrating-phase load and the CMFB at its
+settled point, from the ota1 and ota2 benches at -20, 27 and 85 C.
+
+==========  =========  ===========  ==========  ===========
+OTA         Corner     UGF (MHz)    PM (deg)    Gain (dB)
+==========  =========  ===========  ==========  ===========
+ota1        typical    387 to 481   72.8        45.2 to 47.5
+ota1        slow_cold  335 to 415   74.5        44.7 to 47.0
+ota1        fast_hot   445 to 559   70.8        45.4 to 47.8
+ota2        typical    340 to 424   73.9        45.3 to 47.6
+ota2        slow_cold  295 to 365   75.4        44.8 to 47.1
+ota2        fast_hot   391 to 492   72.0        45.5 to 47.9
+==========  =========  ===========  ==========  ===========
+
+The DC gain misses its 45 dB design target at ss and 85 C (44.7 dB), a case between the
+locked corners. The comparator bench gives a decision time of 0.38 ns (typical), 0.69 ns
+(slow_cold) and 0.27 ns (fast_hot) at 1 mV, and the clock generator bench gives phi2r at
+latch + 1.84 ns and phi2v at latch + 3.93 ns at the typical corner, with at least 0.43 ns
+of non-overlap at fast_hot. These block figures come from each block's own bench run with
+signoff sim at each corner.
+
+5. Switches
+===========
+
+Every switch kind with its on-resistance at slow_cold (ss, 1.08 V, -20 C) is listed below.
+Mid-supply switches use a long NMOS beside a short PMOS, because a short NMOS at 0.6 V
+reaches about 2 Mohm there.
+
+.. include:: switch_table.rst
+
+RESULTS_SECTION

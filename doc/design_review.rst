@@ -120,3 +120,38 @@ prints, with its reason.
      - minor
      - Tone at 0.3125 MHz, record 256 cycles.
      - pytest cases with no ripple at that tone and record.
+
+2. Second review
+================
+
+A second reading of the plan found the two cases below, both of which held. They are
+kept with the findings above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - With the main tone unset (say 5 cycles in 512), an input-switch HD3 of -59 dBc
+       falls at 1.17 MHz, where sinc3 hides 9 dB of it. The residual row and the model
+       agreement still pass while the true SNDR is near 58 dB, and the model has no
+       sampling distortion at all.
+     - serious
+     - The main tone is 2 cycles in 512 (0.156 MHz), so harmonics up to the seventh lie
+       in band, and the residual spectrum is divided by the sinc3 response before its
+       power is taken. The model's SNDR must carry the simulated sampling distortion of
+       each corner.
+     - modulator bench (tone and droop correction in place), pytest on the droop
+       correction. The model part is pending with the model.
+   * - 18
+     - Nothing supplied VCMI, the 0.2 to 0.3 V top-plate level that both integrators
+       need. A bench-only source would pass every row while the delivered IP lacked it.
+     - serious
+     - VCMI is VREFN (0.267 V), wired inside the analog top, so it comes through the
+       VREFN pin's 20 ohm and 50 pF in every bench, start-up and ripple included.
+     - modulator, ripple and startup benches.
