@@ -44,3 +44,24 @@ points. The print interval is now free with a 5 ns ceiling, the solver is KLU, t
 method is trapezoidal and reltol is 3e-3, which moved x1 by less than 0.03 mV against
 reltol 1e-3 over six cycles, against a 167 mV quantizer step. The cost fell to about
 5 to 6 s per cycle.
+
+1.5 Trapezoidal integration in long runs
+----------------------------------------
+
+With the trapezoidal method the first sign-off run stopped on "timestep too small" in
+both typical segments (at 2.2 and 4.1 us), in both slow_cold segments and in the ripple
+runs, and the start-up run stopped during the supply ramp. A standalone typical run with
+reltol 2e-3 had passed, so the failures came from trapezoidal ringing rather than from
+the circuit. Every whole-modulator run now uses gear integration at reltol 3e-3, which
+passed the supply ramp at all three corners and costs about 15% more CPU than the
+trapezoidal method over the same six cycles.
+
+1.6 Convergence at slow_cold
+----------------------------
+
+Even with gear integration, the slow_cold ripple run of mismatch sample 1 stopped on
+"timestep too small" at 1.5906 us, as phi2r rose. The same deck stopped at the same
+time with itl4 raised to 100, so more Newton iterations did not help, and it ran through
+with gmin raised from 1e-12 to 1e-10 S. The whole-modulator benches now set gmin to
+1e-10 S. Across an off switch that leaks 100 pA at 1 V, which moves a 100 fF plate by
+12 uV in a 12 ns phase.

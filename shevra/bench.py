@@ -196,7 +196,7 @@ aout [d_o2 d_o1 d_o0 d_n7 d_n6 d_n5 d_n4 d_n3 d_n2 d_n1 d_n0 d_p7 d_p6 d_p5 d_p4
 .model output_bridge dac_bridge out_low=0 out_high={vddd} t_rise={slew} t_fall={slew}
 
 {ics}
-.options klu method=gear reltol=3e-3 abstol=1e-10 vntol=1e-4 rshunt=1e12
+.options klu method=gear reltol=3e-3 abstol=1e-10 vntol=1e-4 rshunt=1e12 gmin=1e-10
 .tran 10p {stop} 0 {PERIOD / 5}
 .save {saves}
 .end
