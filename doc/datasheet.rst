@@ -135,4 +135,42 @@ reaches about 2 Mohm there.
 
 .. include:: switch_table.rst
 
-RESULTS_SECTION
+6. Results
+==========
+
+The figures below come from schematic simulation. The sign-off figures are from the
+signoff run of the clean clone on 2026-12-20, and the modulator figures from the first
+whole run at the typical corner (make tran), because the sign-off run's typical
+modulator was stopped by the bench's time limit at cycle 545 of 550.
+
+===========================================  ===============  ==========================
+Figure                                       Limit            Result
+===========================================  ===============  ==========================
+Residual, -1 dBFS at 0.156 MHz, typical      <= -45 dBc       -65.4 dBc (make tran)
+Analog-supply power, typical                 <= 3 mW          0.948 mW (make tran)
+Late decisions, typical                      0                0 (make tran)
+OTA1 UGF, every corner and temperature       >= 200 MHz       335 to 559 MHz
+OTA1 phase margin                            >= 60 deg        70.8 deg worst
+OTA2 phase margin                            >= 60 deg        72.0 deg worst
+Ripple spur, 10 mVpp at 1.1 MHz              <= -55 dBFS      -70.2 and -66.5 dBFS (two
+                                                              of six runs)
+Start-up settling                            <= 2 us          0.107 us worst
+Switch THD, 1 Vpp differential (stretch)     <= -80 dB        -117.2 dB worst
+===========================================  ===============  ==========================
+
+The output spectrum of the first whole run is shown below. The tone sits at -1 dBFS and
+the quantization noise rises at 40 dB a decade above the band edge (dashed).
+
+.. image:: output_spectrum.png
+
+Thermal noise is silent in transient, so the residual above holds quantization noise,
+settling and distortion only. The thermal-noise estimate from .noise belongs to the
+model, which is not built yet.
+
+7. Open items
+=============
+
+Whole-modulator runs stop on an ngspice "timestep too small" about once in 250 to 600
+simulated cycles, so the residual at slow_cold and fast_hot and four of the six ripple
+runs have no figure yet. The model, the drawn core, the DWA bench and its flow are not
+built. Every open item stands in the project's pending list with its reason.

@@ -65,3 +65,27 @@ time with itl4 raised to 100, so more Newton iterations did not help, and it ran
 with gmin raised from 1e-12 to 1e-10 S. The whole-modulator benches now set gmin to
 1e-10 S. Across an off switch that leaks 100 pA at 1 V, which moves a 100 fF plate by
 12 uV in a 12 ns phase.
+
+1.7 Timestep failures in long whole-modulator runs (open)
+---------------------------------------------------------
+
+With gear integration and gmin at 1e-10 S, whole-modulator runs still stop on "timestep
+too small" at about one point in 250 to 600 simulated cycles, each at a different corner,
+sample and time. Three of the first four stops fell exactly on a rising CLK edge
+(t = n x 25 ns) and one on the rising edge of phi2r. The stops are repeatable: the
+fast_hot segment 0 deck stopped at exactly 600 ns in every rerun. Any small change of
+the deck lets that case run through (gmin 1e-9, 20 ps bridge delays, a 14 ps shift of
+the CLK edges, the sparse solver instead of KLU, tighter abstol and vntol, trapezoidal
+integration), so none of these is a fix. A CLK made by transistors from a sine, which
+has no breakpoints, stopped at 138 ns, so the source breakpoints are not the cause
+either. The cause is not found yet. The rows whose runs stop this way stand in the
+pending list, and no limit or record length was changed for them.
+
+1.8 Bench time limit in the sign-off run
+----------------------------------------
+
+In the first sign-off run the typical modulator was stopped by its 75-minute limit at
+cycle 545 of 550, because eleven ngspice processes shared eight cores and the failed
+slow_cold and fast_hot segments had left their partner segments running to the end. A
+segment that fails now stops the other segment of its record at once, and the
+modulator bench allows 110 minutes.

@@ -222,23 +222,36 @@ def start(folder, text, cycles):
 
 
 def wait(jobs):
-    """Wait for every process; CPU time is taken from each child's rusage."""
+    """Wait for every process; the first failure stops the others.
+
+    CPU time is taken from each child's rusage.
+    """
+    waiting = {process.pid: (process, run) for process, run in jobs}
     runs = []
     failed = []
-    for process, run in jobs:
-        _, status, usage = os.wait4(process.pid, 0)
+    while waiting:
+        pid, status, usage = os.wait4(-1, 0)
+        if pid not in waiting:
+            continue
+        process, run = waiting.pop(pid)
         process.returncode = os.waitstatus_to_exitcode(status)
         run.cpu_s = usage.ru_utime + usage.ru_stime
-        log = (run.folder / "run.log").read_text(errors="replace")
-        if process.returncode != 0 or "error" in log.lower() and "simulation interrupted" in log.lower():
-            failed.append(f"{run.folder}: ngspice exit {process.returncode}")
-        for line in log.splitlines():
-            lowered = line.lower()
-            if lowered.startswith("error") or "timestep too small" in lowered:
-                failed.append(f"{run.folder}: {line.strip()}")
         runs.append(run)
+        if process.returncode < 0 and failed:
+            continue
+        log = (run.folder / "run.log").read_text(errors="replace")
+        problems = [f"{run.folder}: {line.strip()}" for line in log.splitlines()
+                    if line.lower().startswith("error") or "timestep too small" in line.lower()]
+        if process.returncode != 0 and not problems:
+            problems = [f"{run.folder}: ngspice exit {process.returncode}"]
+        if problems:
+            failed += problems
+            # a failed segment voids the record, so the others stop now
+            for other, _ in waiting.values():
+                other.kill()
     if failed:
         raise BenchError("; ".join(failed))
+    runs.sort(key=lambda run: str(run.folder))
     return runs
 
 

@@ -200,3 +200,37 @@ xm3 a b 0 0 sg13_lv_nmos w=1u l=0.13u
     assert netlist.count([path], "top") == 5
     with pytest.raises(KeyError):
         netlist.count([path], "missing")
+
+
+# ------------------------------------------------------------------------------
+# switch THD post script
+# ------------------------------------------------------------------------------
+def switch_record(folder, hd3_db, cycles=140):
+    period = 25e-9
+    t = np.arange(0, cycles * period, 0.5e-9)
+    phi1 = np.where((t % period) < period / 2, 1.2, 0.0)
+    phase = 2 * np.pi * 3 / 128 * t / period
+    tone = 0.25 * np.sin(phase)
+    third = 0.25 * 10 ** (hd3_db / 20) * np.sin(3 * phase)
+    p, n = 0.6 + (tone + third) / 2, 0.6 - (tone + third) / 2
+    np.savetxt(folder / "switch_samples.txt", np.column_stack([t, phi1, t, p, t, n]))
+
+
+def run_switch_thd(folder):
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "switch_thd.py")],
+                          env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"},
+                          capture_output=True, text=True)
+
+
+def test_switch_thd_known_third_harmonic(tmp_path):
+    switch_record(tmp_path, -80)
+    result = run_switch_thd(tmp_path)
+    assert result.returncode == 0, result.stderr
+    value = float(result.stdout.split("thd_db =")[1].split()[0])
+    assert value == pytest.approx(-80, abs=0.2)
+
+
+def test_switch_thd_missing_or_short_record_fails(tmp_path):
+    assert run_switch_thd(tmp_path).returncode != 0
+    switch_record(tmp_path, -80, cycles=40)
+    assert run_switch_thd(tmp_path).returncode != 0
