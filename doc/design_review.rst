@@ -76,7 +76,9 @@ prints, with its reason.
      - moderate
      - Top plates at VCMI near ground with NMOS switches, zero units on VREFN, mid-supply
        switches with long-channel NMOS beside the PMOS.
-     - modulator and startup benches at slow_cold. Switch table in the datasheet.
+     - startup bench at slow_cold (met) and switch table in the datasheet. The
+       modulator bench at slow_cold stops on a simulator timestep failure so far
+       (pending).
    * - 9
      - The thermal noise line assumed a noiseless folded cascode.
      - moderate
@@ -97,13 +99,15 @@ prints, with its reason.
        opening and the pointer moving.
      - minor
      - Bridge delays at each corner from the standard-cell Liberty of the matching corner.
-     - modulator bench at fast_hot (delays from the fast Liberty).
+     - modulator bench at fast_hot (delays from the fast Liberty), which stops on a
+       simulator timestep failure so far (pending).
    * - 13
      - A diode-loaded preamplifier auto-zeroes near 0.55 V, too low for an NMOS StrongARM
        at slow_cold.
      - moderate
      - Resistive or current-source preamplifier loads with common-mode control.
-     - comparator bench at slow_cold, modulator bench late_decisions at slow_cold.
+     - comparator bench at slow_cold (0.69 ns decision at 1 mV). late_decisions at
+       slow_cold waits on the timestep failure of that run (pending).
    * - 14
      - The 1024-cycle main record as one serial run took 53 to 88 minutes.
      - moderate
