@@ -79,8 +79,8 @@ the CLK edges, the sparse solver instead of KLU, tighter abstol and vntol, trape
 integration), so none of these is a fix. A CLK made by transistors from a sine, which
 has no breakpoints, stopped at 138 ns, so the source breakpoints are not the cause
 either. The stops are not fully repeatable between whole runs either: the fast_hot ripple run
-of sample 2 stopped near cycle 150 in the first sign-off run and ran past cycle 208 in
-the second, while the other four stops recurred at the same times. A next step is to
+of sample 2 stopped near cycle 150 in the first sign-off run and at cycle 226 in the
+second, while the other four stops recurred at the same times. A next step is to
 run the same deck without the d_cosim instance declared irreversible, and with the
 digital part replaced for a test by XSPICE gates, to see whether the co-simulation
 interface is involved. The cause is not found yet. The rows whose runs stop this way
