@@ -138,17 +138,15 @@ reaches about 2 Mohm there.
 6. Results
 ==========
 
-The figures below come from schematic simulation. The sign-off figures are from the
-signoff run of the clean clone on 2026-12-20, and the modulator figures from the first
-whole run at the typical corner (make tran), because the sign-off run's typical
-modulator was stopped by the bench's time limit at cycle 545 of 550.
+The figures below come from schematic simulation, in the signoff run of the clean clone
+on 2026-12-20.
 
 ===========================================  ===============  ==========================
 Figure                                       Limit            Result
 ===========================================  ===============  ==========================
-Residual, -1 dBFS at 0.156 MHz, typical      <= -45 dBc       -65.4 dBc (make tran)
-Analog-supply power, typical                 <= 3 mW          0.948 mW (make tran)
-Late decisions, typical                      0                0 (make tran)
+Residual, -1 dBFS at 0.156 MHz, typical      <= -45 dBc       -62.9 dBc
+Analog-supply power, typical                 <= 3 mW          0.947 mW
+Late decisions, typical                      0                0
 OTA1 UGF, every corner and temperature       >= 200 MHz       335 to 559 MHz
 OTA1 phase margin                            >= 60 deg        70.8 deg worst
 OTA2 phase margin                            >= 60 deg        72.0 deg worst

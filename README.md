@@ -21,18 +21,17 @@ CLK --> clock generator --> phi1 phi1d latch phi2 phi2r phi2v phi2d
 The table gives the figures of the first whole circuit, all from schematic simulation
 (transistors with estimated loads, no layout yet). The sign-off figures come from the
 `signoff run signoff/shevra.toml` of the clean clone on 2026-12-20 (gear integration,
-reltol 3e-3). Its typical modulator run was stopped by the bench's time limit at cycle
-545 of 550, so the modulator figures come from the first whole run, `make tran` at the
-typical corner on the same cells (trapezoidal integration, reltol 2e-3, 16 settling
-cycles).
+reltol 3e-3), which ended SIGNOFF OPEN. The first whole run, `make tran` at the typical
+corner (trapezoidal integration, reltol 2e-3, 16 settling cycles), is given beside it.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| Sine-fit residual, -1 dBFS, 0.156 MHz, typical | at most -45 dBc | -65.4 dBc (segments -64.1 and -67.2) | make tran, typical |
+| Sine-fit residual, -1 dBFS, 0.156 MHz, typical | at most -45 dBc | -62.9 dBc (segments -65.0 and -61.4) | signoff run |
+| Sine-fit residual, typical, first whole run | at most -45 dBc | -65.4 dBc | make tran, typical |
 | Sine-fit residual, slow_cold and fast_hot | at most -40 dBc | not measured: ngspice stopped (timestep too small) | signoff run |
-| Analog-supply power, typical | at most 3 mW | 0.948 mW | make tran, typical |
-| Late decisions (T changes after phi2r) | 0 | 0 | make tran, typical |
-| x1 and x2 peak (differential) | +/-0.5 V swing | 0.33 V, 0.16 V | make tran, typical |
+| Analog-supply power, typical | at most 3 mW | 0.947 mW | signoff run |
+| Late decisions (T changes after phi2r) | 0 | 0 | signoff run, typical |
+| x1 and x2 peak (differential) | +/-0.5 V swing | 0.33 V, 0.16 V | signoff run, typical |
 | OTA1 UGF with its load, 3 corners x 3 temperatures | at least 200 MHz | 335 to 559 MHz | signoff run |
 | OTA1 phase margin | at least 60 deg | 70.8 deg worst | signoff run |
 | OTA2 phase margin | at least 60 deg | 72.0 deg worst | signoff run |
@@ -43,10 +42,10 @@ cycles).
 | Model agreement | within 3 dB | model not built yet | |
 
 The analog netlist holds 556 transistors. One clock cycle costs 5.5 s of CPU in a run
-with little else on the machine (make tran) and 7.0 s in the sign-off run, where eleven
-ngspice processes share eight cores, against the 2.5 s aim. The main record is two
+with little else on the machine (make tran) and 5.9 to 7.0 s in the sign-off run, where
+up to eleven ngspice processes share eight cores, against the 2.5 s aim. The main record is two
 512-cycle segments (550 cycles each with 8 settling cycles and 30 cycles that fill the
-sinc3 window) and each ripple run is 256 cycles (294 in all). The whole CI run took 75
+sinc3 window) and each ripple run is 256 cycles (294 in all). The whole CI run took 60
 minutes on 8 cores. Whole-modulator runs still stop on "timestep too small" about once
 in 250 to 600 cycles, and those rows stand in the pending list with that reason.
 
