@@ -41,7 +41,7 @@ amplitude was taken as peak-to-peak on one side. The loop overloaded and x1 reac
 The first whole netlist took 58 s of CPU per clock cycle. The transient step was
 10 ps, and ngspice caps the step at the print interval, so every cycle had 3300
 points. The print interval is now free with a 5 ns ceiling, the solver is KLU, the
-method is trapezoidal and reltol is 3e-3, which moved x1 by less than 0.03 mV against
+method was trapezoidal (later gear, see 1.5) and reltol is 3e-3, which moved x1 by less than 0.03 mV against
 reltol 1e-3 over six cycles, against a 167 mV quantizer step. The cost fell to about
 5 to 6 s per cycle.
 
@@ -51,10 +51,10 @@ reltol 1e-3 over six cycles, against a 167 mV quantizer step. The cost fell to a
 With the trapezoidal method the first sign-off run stopped on "timestep too small" in
 both typical segments (at 2.2 and 4.1 us), in both slow_cold segments and in the ripple
 runs, and the start-up run stopped during the supply ramp. A standalone typical run with
-reltol 2e-3 had passed, so the failures came from trapezoidal ringing rather than from
-the circuit. Every whole-modulator run now uses gear integration at reltol 3e-3, which
+reltol 2e-3 had passed. Every whole-modulator run now uses gear integration at reltol 3e-3, which
 passed the supply ramp at all three corners and costs about 15% more CPU than the
-trapezoidal method over the same six cycles.
+trapezoidal method over the same six cycles. Gear integration did not end the
+failures (1.6 and 1.7).
 
 1.6 Convergence at slow_cold
 ----------------------------
