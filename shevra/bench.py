@@ -32,6 +32,15 @@ TAPS = (("r3n", "r3p"), ("r2n", "r2p"), ("r1n", "r1p"), ("r0", "r0"),
         ("r1p", "r1n"), ("r2p", "r2n"), ("r3p", "r3n"))
 SETTLE_WINDOW = 1e-9              # integrator movement over the end of phase 2
 
+# Step guard. ngspice's OSDI load retries a failed Newton step from the failed
+# iterate, so one failure at a fast edge ends the run (design notes 1.7).
+# Pulse sources on nodes of their own put breakpoints every 150 ps from the
+# CLK fall through the latch, phi2 and phi2r edges, and every 300 ps before
+# the CLK rise, which keeps the step short wherever a stop was seen. Pulses,
+# unlike a repeated PWL, put no corner on the CLK edge itself.
+GUARD_AFTER_FALL = (0.1e-9, 4.15e-9, 0.15e-9)     # first, last corner, spacing
+GUARD_BEFORE_RISE = (1.2e-9, 0.3e-9)               # first corner, spacing
+
 
 # Switched-capacitor nodes have no DC path, so the operating point is solved
 # with these nodes held at their settled values and rshunt on the rest.
@@ -131,6 +140,17 @@ def spiceinit(folder, xtrtol=XTRTOL):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+def step_guard(duty):
+    """Breakpoint-only pulse sources, four corners each."""
+    first, last, spacing = GUARD_AFTER_FALL
+    count = int(round((last - first - 3 * spacing) / (4 * spacing))) + 1
+    starts = [(PERIOD * duty + first + 4 * spacing * i, spacing) for i in range(count)]
+    lead, spacing = GUARD_BEFORE_RISE
+    starts.append((PERIOD - lead, spacing))
+    return "\n".join(f"vguard{i} guard{i} 0 pulse(0 1 {start:.4e} {step:.4e} {step:.4e} {step:.4e} {PERIOD:.4e})\n"
+                     f"rguard{i} guard{i} 0 1k" for i, (start, step) in enumerate(starts))
+
+
 def deck(env, root, stimulus, delay, slew, reltol=RELTOL, cosim=None):
     vdd = float(env["VDD"])
     vddd = float(env["VDDD"])
@@ -154,6 +174,7 @@ def deck(env, root, stimulus, delay, slew, reltol=RELTOL, cosim=None):
     nodes.update(stimulus.start)
     start = " ".join(f"v({node})={value}" for node, value in nodes.items())
     ics = f".ic {start}" if start else ""
+    guard = step_guard(stimulus.duty)
     saves = " ".join(
         ["v(clk)", "v(phi2d)", "v(xdut.phi2r)", "v(xdut.phi2)", "v(xdut.phi2v)", "v(xdut.latch)",
          "v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.x2p)", "v(xdut.x2n)",
@@ -199,6 +220,9 @@ rinn inn_src vinn 100
 * clock and reset at VDDD levels
 vclk clk 0 pulse(0 {vddd} 0 {EDGE} {EDGE} {PERIOD * stimulus.duty - EDGE} {PERIOD})
 vrst rst_n 0 pwl(0 0 {reset} 0 {reset + EDGE} {vddd})
+
+* step guard, breakpoints only
+{guard}
 
 xdut vinp vinn vrefp vrefn vcm ibias clk phi2d
 + t6 t5 t4 t3 t2 t1 t0

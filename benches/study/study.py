@@ -26,7 +26,11 @@ CONVERGENCE_CYCLES = 64
 # Reference and its own check, then the candidates
 REFERENCE = {"xtrtol": None, "reltol": 1e-4}
 CONVERGENCE = {"xtrtol": None, "reltol": 1e-5}
-CANDIDATES = {"trtol1_reltol3e-3": {"xtrtol": None, "reltol": 3e-3}}
+CANDIDATES = {"trtol1_reltol3e-3": {"xtrtol": None, "reltol": 3e-3},
+              "xtrtol7_reltol3e-3": {"xtrtol": 7, "reltol": 3e-3}}
+
+# The recorded run only supplies the decisions, so it takes the fastest setting.
+SOURCE = {"xtrtol": 7, "reltol": 3e-3}
 
 # Bounds: 10 dB under the quantization line, 15 dB under the ripple row,
 # last T change within 50 ps
@@ -130,9 +134,8 @@ def main():
     library = replay_library()
 
     # recorded decisions: a closed-loop run at the chosen settings
-    source = {"xtrtol": bench.XTRTOL, "reltol": bench.RELTOL}
-    text = bench.deck(env, ROOT, stimulus(CYCLES), delay, slew, reltol=source["reltol"])
-    run, = bench.wait([bench.start(work / "source", text, CYCLES, source["xtrtol"])])
+    text = bench.deck(env, ROOT, stimulus(CYCLES), delay, slew, reltol=SOURCE["reltol"])
+    run, = bench.wait([bench.start(work / "source", text, CYCLES, SOURCE["xtrtol"])])
     counts = thermometer_counts(rawfile.read(run.folder / "run.raw"), vdd)
     hexes = "\n".join(f"{c:x}" for c in counts) + "\n" + "0\n" * 16
 
