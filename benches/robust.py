@@ -28,6 +28,8 @@ CORNERS = ("typical", "slow_cold", "fast_hot")
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--jobs", type=int, default=6)
+    parser.add_argument("--xtrtol", type=int, default=bench.XTRTOL,
+                        help="run a candidate setting of the accuracy study")
     args = parser.parse_args()
     work = ROOT / "build" / "robust"
     plan = []
@@ -48,7 +50,8 @@ def main():
     while waiting or running:
         while waiting and len(running) < args.jobs:
             corner, index, env, text = waiting.pop(0)
-            process, run = bench.start(work / f"{corner}_segment{index}", text, modulator.CYCLES)
+            process, run = bench.start(work / f"{corner}_segment{index}", text, modulator.CYCLES,
+                                       args.xtrtol)
             running[process.pid] = (process, run, corner, index, env)
         pid, status, usage = os.wait4(-1, 0)
         if pid not in running:
@@ -75,7 +78,7 @@ def main():
     cpu = sum(r[1] for r in results) / sum(r[2] for r in results)
     summary = [f"segments {len(results)} of {modulator.CYCLES} cycles, stops {stops}",
                f"cpu_s_per_cycle {cpu:.2f}, wall {(time.time() - wall) / 60:.0f} min, {args.jobs} at once",
-               f"xtrtol {bench.XTRTOL}, reltol {bench.RELTOL}"]
+               f"xtrtol {args.xtrtol}, reltol {bench.RELTOL}"]
     lines = sorted(r[3] for r in results) + summary
     (work / "summary.txt").write_text("\n".join(lines) + "\n")
     print("\n".join(summary))

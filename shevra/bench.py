@@ -16,9 +16,8 @@ PERIOD = 25e-9
 EDGE = 100e-12
 
 # Time step settings of every whole-modulator run. ngspice forces trtol to 1
-# in a deck with XSPICE devices; xtrtol could lift it, but at 7 every test
-# segment stopped on a NaN from the MOS model within 40 cycles (design notes),
-# so None keeps trtol at 1 and the log must say so.
+# in a deck with XSPICE devices and the log must say so. xtrtol would lift it,
+# and stays unset until the accuracy study (make study) has passed a value.
 XTRTOL = None
 RELTOL = 3e-3
 SOLVER = "klu"
