@@ -86,13 +86,13 @@ What was found:
 * After a stop every node of the last Newton solution is NaN (``show all`` after the
   run), so the step is not refused for accuracy but for an invalid solution.
 * With the invalid-operation exception unmasked a few seconds into a run that stops at
-  13.5 ns, the first NaN of the transient is made inside the PSP103 evaluation
-  (``eval_0`` of the kit's psp103.osdi) close to the stop time. The instance being
-  evaluated was an SR-latch NMOS of comparator 2 (xmb1), whose drain, gate, source and
-  body all sat at 0 V as the latch began to fire. An operating-point sweep of the same
-  device over biases within 1e-12 V of zero gave no NaN, so the invalid value needs the
-  transient state as well. The compiled PSP103 has no voltage limiting (no ``$limit``),
-  so nothing holds a wild Newton iterate back.
+  13.5 ns, the exception was raised inside the PSP103 evaluation (``eval_0`` of the
+  kit's psp103.osdi) on an SR-latch NMOS of comparator 2 (xmb1). This does not place the
+  first NaN of the transient: with ``set ngdebug`` a deck of the same kind reports NaN
+  node voltages in the first Newton attempt of its operating point, before gmin
+  stepping recovers it, so an exception armed by time can fire outside the transient.
+  The compiled PSP103 has no voltage limiting (no ``$limit``), so nothing holds a wild
+  Newton iterate back.
 * ngspice's OSDI load evaluates every iteration at ``CKTrhsOld``, the last Newton
   iterate, and has no prediction from the accepted states that the built-in MOS models
   use after a rejected step. A retry at a smaller step therefore starts from the failed

@@ -18,8 +18,11 @@ EDGE = 100e-12
 # Time step settings of every whole-modulator run. ngspice forces trtol to 1
 # in a deck with XSPICE devices and the log must say so. xtrtol would lift it,
 # and stays unset until the accuracy study (make study) has passed a value.
+# The step guard joins the sign-off decks with that value: at trtol 1 it adds
+# 12% of CPU per cycle, more than the sign-off run can take within CI's time.
 XTRTOL = None
 RELTOL = 3e-3
+GUARD = False
 SOLVER = "klu"
 PARENTS = ("integrator1", "integrator2", "quantizer", "shevra")
 BITS = ("dout2", "dout1", "dout0")
@@ -150,7 +153,7 @@ def step_guard(duty):
                      f"rguard{i} guard{i} 0 1k" for i, (start, step) in enumerate(starts))
 
 
-def deck(env, root, stimulus, delay, slew, reltol=RELTOL, cosim=None):
+def deck(env, root, stimulus, delay, slew, reltol=RELTOL, cosim=None, guard=GUARD):
     vdd = float(env["VDD"])
     vddd = float(env["VDDD"])
     stop = stimulus.cycles * PERIOD
@@ -173,7 +176,7 @@ def deck(env, root, stimulus, delay, slew, reltol=RELTOL, cosim=None):
     nodes.update(stimulus.start)
     start = " ".join(f"v({node})={value}" for node, value in nodes.items())
     ics = f".ic {start}" if start else ""
-    guard = step_guard(stimulus.duty)
+    guard = f"\n* step guard, breakpoints only\n{step_guard(stimulus.duty)}\n" if guard else ""
     saves = " ".join(
         ["v(clk)", "v(phi2d)", "v(xdut.phi2r)", "v(xdut.phi2)", "v(xdut.phi2v)", "v(xdut.latch)",
          "v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.x2p)", "v(xdut.x2n)",
@@ -219,10 +222,7 @@ rinn inn_src vinn 100
 * clock and reset at VDDD levels
 vclk clk 0 pulse(0 {vddd} 0 {EDGE} {EDGE} {PERIOD * stimulus.duty - EDGE} {PERIOD})
 vrst rst_n 0 pwl(0 0 {reset} 0 {reset + EDGE} {vddd})
-
-* step guard, breakpoints only
 {guard}
-
 xdut vinp vinn vrefp vrefn vcm ibias clk phi2d
 + t6 t5 t4 t3 t2 t1 t0
 + pos7 pos6 pos5 pos4 pos3 pos2 pos1 pos0 neg7 neg6 neg5 neg4 neg3 neg2 neg1 neg0

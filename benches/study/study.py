@@ -24,13 +24,13 @@ CYCLES = SETTLE + FILL + RECORD
 CONVERGENCE_CYCLES = 64
 
 # Reference and its own check, then the candidates
-REFERENCE = {"xtrtol": None, "reltol": 1e-4}
-CONVERGENCE = {"xtrtol": None, "reltol": 1e-5}
-CANDIDATES = {"trtol1_reltol3e-3": {"xtrtol": None, "reltol": 3e-3},
-              "xtrtol7_reltol3e-3": {"xtrtol": 7, "reltol": 3e-3}}
+REFERENCE = {"xtrtol": None, "reltol": 1e-4, "guard": True}
+CONVERGENCE = {"xtrtol": None, "reltol": 1e-5, "guard": True}
+CANDIDATES = {"trtol1_reltol3e-3": {"xtrtol": None, "reltol": 3e-3, "guard": False},
+              "xtrtol7_reltol3e-3_guard": {"xtrtol": 7, "reltol": 3e-3, "guard": True}}
 
 # The recorded run only supplies the decisions, so it takes the fastest setting.
-SOURCE = {"xtrtol": 7, "reltol": 3e-3}
+SOURCE = {"xtrtol": 7, "reltol": 3e-3, "guard": True}
 
 # Bounds: 10 dB under the quantization line, 15 dB under the ripple row,
 # last T change within 50 ps
@@ -118,7 +118,7 @@ def compare(candidate, reference, cycles, vdd):
 
 def run_set(env, folder, settings, cycles, delay, slew, library):
     text = bench.deck(env, ROOT, stimulus(cycles), delay, slew,
-                      reltol=settings["reltol"], cosim=library)
+                      reltol=settings["reltol"], cosim=library, guard=settings["guard"])
     return bench.start(folder, text, cycles, settings["xtrtol"])
 
 
@@ -134,7 +134,8 @@ def main():
     library = replay_library()
 
     # recorded decisions: a closed-loop run at the chosen settings
-    text = bench.deck(env, ROOT, stimulus(CYCLES), delay, slew, reltol=SOURCE["reltol"])
+    text = bench.deck(env, ROOT, stimulus(CYCLES), delay, slew, reltol=SOURCE["reltol"],
+                      guard=SOURCE["guard"])
     run, = bench.wait([bench.start(work / "source", text, CYCLES, SOURCE["xtrtol"])])
     counts = thermometer_counts(rawfile.read(run.folder / "run.raw"), vdd)
     hexes = "\n".join(f"{c:x}" for c in counts) + "\n" + "0\n" * 16
