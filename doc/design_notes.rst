@@ -104,11 +104,48 @@ What was found:
 Looser steps make the first failure far more likely. In test segments of 40 cycles
 (six start states at slow_cold and six at typical) xtrtol 7 stopped all 12 and trtol 1
 stopped 1 (KLU, reltol 3e-3). At 20 cycles, xtrtol 7 stopped 5 to 10 of 12 with
-gmin 1e-9, rshunt 1e11 or itl4 50 added. The whole-modulator benches keep trtol 1 and
-KLU, and their logs must show "Reducing trtol to 1". The stops that remain come from
-the simulator and the compiled model at the circuit's fastest edges. The rows whose
-runs stop this way stand in the pending list, and no limit or record length was changed
-for them.
+gmin 1e-9, rshunt 1e11 or itl4 50 added.
+
+Step guard
+~~~~~~~~~~
+
+A stop therefore needs one Newton failure, which is common, at a step that the retry
+cannot recover. The failures come where a long step meets a fast edge, so a second set
+of test segments looked for the edges and for a way to keep the step short there. They
+ran at xtrtol 7, where stops are frequent, with the same twelve start states, KLU and
+reltol 3e-3, on the decks of commit 44924b1 with only the listed change. The stop times
+sort into three places in the cycle: the latch edge (12.5 ns plus 0.6 to 1.2 ns), the
+phi2r edge at slow_cold (15.62 ns) and the CLK rise itself (n x 25 ns). The following
+table gives the stops of each deck change.
+
+=====================================================  ======  =====  ==========================
+Deck change                                            Cycles  Stops  Where
+=====================================================  ======  =====  ==========================
+cshunt 10 aF on every node                             40      8      latch edge
+input bridge delays 10 ps instead of 1 ps              40      7      latch edge
+input bridge delays 100 ps                             40      5      latch edge
+breakpoints at 12.8, 13.1, 13.4 and 13.7 ns            40      1      latch edge
+breakpoints every 150 ps, 12.6 to 14.4 ns (PWL)        60      4      CLK rise 2, phi2r 2
+the same as pulse sources, 12.6 to 14.85 ns            60      2      CLK rise
+pulse sources, 12.6 to 16.65 ns                        60      1      CLK rise
+pulse sources, 12.6 to 16.65 ns and 23.8 to 24.7 ns    60      0
+pulse sources, 12.6 to 16.65 ns, tmax 1 ns             60      1      1.66 ns after CLK rise
+=====================================================  ======  =====  ==========================
+
+The last row but one is the step guard of shevra/bench.py: breakpoint-only pulse
+sources on nodes of their own, every 150 ps from 0.1 to 4.15 ns after the CLK fall
+and every 300 ps from 1.2 to 0.3 ns before the CLK rise. Before the CLK rise the step
+otherwise grows to several ns across the quiet end of phase 2. A repeated PWL puts a
+corner on every CLK rise, and one of its stops fell there, so the guard uses pulses.
+
+The guard is not free. It adds about 100 short accepted points a cycle, and in 100-cycle
+typical decks run four at once it raised the CPU per cycle from 10.6 to 11.9 s at
+trtol 1 (232 to 333 points a cycle). At xtrtol 7 with the guard the same deck took
+7.1 s a cycle (214 points). The sign-off run at trtol 1 already comes close to CI's
+120 minutes, and with every run finishing it would do more work, so the sign-off decks
+keep the guard off until the accuracy study (1.9) has passed an xtrtol to go with it.
+The robustness run and the study take it as a switch. The rows whose runs stop stand in
+the pending list, and no limit or record length was changed for them.
 
 1.8 Bench time limit in the sign-off run
 ----------------------------------------
@@ -278,3 +315,14 @@ about twice the first circuit per cycle in the sign-off run, and the cause is no
 One suspect, not tested, is the DWA bridge slew, which fell from 134 ps to 34 ps with
 the rotation logic (the STA slew of the new output cells), so that every POS/NEG edge
 now forces shorter steps.
+
+The slew is not the cause. Typical decks of 160 cycles, run four at once beside other
+work, took 1537 s of CPU with the 34 ps slew, 1527 s with 134 ps, 1604 s with 134 ps and
+the 1.8 ns d_cosim delay of the earlier logic, and 1471 s with the netlist of commit
+d9f281b, before the comparator, bootstrap and clock repairs. Every deck takes about 230
+accepted points a cycle from cycle 5 to its end, with no fall later in the run: about
+90 within 2.5 ns of the CLK rise, about 135 within 4 ns of the CLK fall and almost none
+in between. The repairs therefore did not double the cost per cycle. These decks ran
+with more ngspice processes than cores (up to 28 on 8), which also raises the CPU time
+of each, so they compare with each other but not with the first circuit's 5.5 s in a
+quiet run; a quiet comparison is not made.
