@@ -46,14 +46,16 @@ the first circuit, from the clean-clone sign-off run before the repairs.
 | Peak SNDR (model) | at least 60 dB | model not built yet | |
 | Model agreement | within 3 dB | model not built yet | |
 
-The analog netlist holds 644 transistors. Past its first 20 cycles a typical-corner cycle
-costs about 10.7 s of CPU with the repaired netlist and 9.4 s with the first comparator
-and bootstrap, in 60-cycle decks run side by side, against the 2.5 s aim. The first
-circuit's sign-off run averaged 5.9 to 7.0 s over 550 cycles. The main record is two
-512-cycle segments (550 cycles each with 8 settling cycles and 30 cycles that fill the
-sinc3 window) and each ripple run is 256 cycles (294 in all). Whole-modulator runs still
-stop on "timestep too small" about once in 150 to 500 cycles, and those rows stand in the
-pending list with that reason. The datasheet is doc/datasheet.rst.
+The analog netlist holds 644 transistors. A typical-corner cycle costs 10.6 s of CPU at
+trtol 1 in 100-cycle decks on a loaded machine, against the 2.5 s aim, with about 230
+accepted points a cycle around the CLK edges. The main record is two 512-cycle segments
+(550 cycles each with 8 settling cycles and 30 cycles that fill the sinc3 window) and
+each ripple run is 256 cycles (294 in all). Whole-modulator runs in the sign-off decks
+still stop on "timestep too small" about once in 150 to 500 cycles, and those rows stand
+in the pending list with that reason. A step guard of breakpoint-only sources ended the
+stops in test segments at xtrtol 7 (7.1 s a cycle there), and joins the sign-off decks
+with the xtrtol that the accuracy study passes (design notes 1.7 and 1.9).
+The datasheet is doc/datasheet.rst.
 
 ## Use
 
