@@ -176,6 +176,13 @@ both on a rising CLK edge), so no replay was run and the study has no result yet
 stands in the pending list. A first attempt with xtrtol 7 and the sparse solver as the
 sign-off settings stopped at 188 ns (slow_cold) in the recorded run.
 
+The study now takes the step guard (1.7) into its reference, its convergence run and
+its recorded run, and compares two candidates with the reference: trtol 1 without the
+guard (the sign-off decks) and xtrtol 7 with it. The recorded run only supplies the
+decisions, so it runs at xtrtol 7 with the guard. The reference at reltol 1e-4 costs
+about 35 s of CPU a cycle over its first five cycles (900 accepted points a cycle), so
+its 294 cycles take about three hours, and the study was not finished here.
+
 1.10 Latch to DAC path at slow_cold
 -----------------------------------
 
