@@ -21,21 +21,22 @@ CLK --> clock generator --> phi1 phi1d latch phi2 phi2r phi2v phi2d
 The first integrator is drawn, and the repairs of the review of the first circuit are in
 (comparator, bootstrap, DWA path, phi2v, switch and CMFB benches). The table below gives
 the figures this state has been run for, each with the run that made it and whether it
-comes from the schematic or the extracted layout. The whole-modulator rows were not rerun
-on the repaired netlist here: the sign-off runs started for it were stopped before the
-modulator records ended (design notes 1.16), so the modulator figures below are those of
-the first circuit, from the clean-clone sign-off run before the repairs.
+comes from the schematic or the extracted layout. "CI run" is the clean-clone run of
+.ci/run at commit 83aacc6 (empty HOME, 97 minutes, exit 0, SIGNOFF OPEN for shevra).
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| Sine-fit residual, -1 dBFS, 0.156 MHz, typical | at most -45 dBc | -62.9 dBc (first circuit) | signoff run before the repairs, schematic |
-| Sine-fit residual, slow_cold and fast_hot | at most -40 dBc | no figure: ngspice stopped (timestep too small) | signoff run before the repairs |
-| Analog-supply power, typical | at most 3 mW | 0.947 mW (first circuit), 0.937 mW over 8 cycles of the repaired netlist | signoff run before the repairs, and a 16-cycle deck of the modulator bench, schematic |
-| Ripple spur, 10 mVpp at 1.1 MHz on VDDA | at most -55 dBFS | -70.2 and -66.5 dBFS (two of six runs, first circuit) | signoff run before the repairs |
-| Start-up settling after 90% supply | at most 2 us | 0.107 us (slow_cold), 0.106 us (fast_hot) | signoff sim startup, repaired netlist, schematic |
-| OTA1 UGF, 3 corners x 3 temperatures | at least 200 MHz | 316.9 to 523.0 MHz | signoff run signoff/ota1.toml, extracted |
+| Sine-fit residual, -1 dBFS, 0.156 MHz, typical | at most -45 dBc | -62.4 dBc (segments -62.3 and -62.6) | CI run, schematic |
+| Sine-fit residual, slow_cold and fast_hot | at most -40 dBc | no figure: ngspice stopped (timestep too small) on a CLK rise, at 4.25 us (slow_cold) and 1.175 us (fast_hot) | CI run |
+| Analog-supply power, typical | at most 3 mW | 0.937 mW | CI run, schematic |
+| Late decisions and late DAC unit changes, typical | none | 0 and 0 | CI run, schematic |
+| x1 and x2 peak, typical | | 0.245 V and 0.166 V | CI run, schematic |
+| Comparator decisions that disagree with the summing node by over a fifth of a step, typical | | 47 of 7588 (1084 cycles, 7 comparators), 0 in a 16-cycle deck | CI run, schematic |
+| Ripple spur, 10 mVpp at 1.1 MHz on VDDA | at most -55 dBFS | -64.5 and -72.6 (typical), -74.6 and -66.4 (slow_cold), -65.0 (fast_hot sample 2); fast_hot sample 1 stopped at 5.675 us on a CLK rise | CI run, schematic with mismatch |
+| Start-up settling after 90% supply | at most 2 us | 0.106, 0.107, 0.106 us (typical, slow_cold, fast_hot) | CI run, schematic |
+| OTA1 UGF, 3 corners x 3 temperatures | at least 200 MHz | 316.9 to 523.0 MHz | CI run of signoff/ota1.toml, extracted |
 | OTA1 phase margin | at least 60 deg | 70.5 deg worst | signoff sim of the ota1 bench, extracted |
-| Comparator decision at 1 mV | at most 1 ns | 0.35, 0.63, 0.25 ns (typical, slow_cold, fast_hot) | signoff sim comparator, schematic |
+| Comparator decision at 1 mV | at most 1 ns | 0.35, 0.63, 0.25 ns (typical, slow_cold, fast_hot) | signoff sim comparator, schematic; 0.631 ns worst in the CI run |
 | Comparator preamplifier gain | at least 15 | 29.0, 38.0, 17.2 | signoff sim comparator, schematic |
 | Comparator load on the summer | at most 15 fF a side | 11.7, 11.4, 11.1 fF | signoff sim comparator_loop, schematic |
 | Auto-zero loop phase margin | at least 45 deg | 94.4, 90.9, 98.4 deg | signoff sim comparator_loop, schematic |
@@ -46,8 +47,8 @@ the first circuit, from the clean-clone sign-off run before the repairs.
 | Peak SNDR (model) | at least 60 dB | model not built yet | |
 | Model agreement | within 3 dB | model not built yet | |
 
-The analog netlist holds 644 transistors. A typical-corner cycle costs 10.6 s of CPU at
-trtol 1 in 100-cycle decks on a loaded machine, against the 2.5 s aim, with about 230
+The analog netlist holds 644 transistors. A typical-corner cycle costs 9.1 s of CPU in
+the CI run and 10.6 s in 100-cycle decks on a loaded machine, against the 2.5 s aim, with about 230
 accepted points a cycle around the CLK edges. The main record is two 512-cycle segments
 (550 cycles each with 8 settling cycles and 30 cycles that fill the sinc3 window) and
 each ripple run is 256 cycles (294 in all). Whole-modulator runs in the sign-off decks
