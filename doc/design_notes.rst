@@ -147,6 +147,12 @@ keep the guard off until the accuracy study (1.9) has passed an xtrtol to go wit
 The robustness run and the study take it as a switch. The rows whose runs stop stand in
 the pending list, and no limit or record length was changed for them.
 
+In the clean-clone CI run of commit 83aacc6, at trtol 1 without the guard, three runs
+stopped, all on a CLK rise: the fast_hot modulator segment 1 at 1.175 us, the slow_cold
+modulator segment 1 at 4.25 us and the fast_hot ripple run of sample 1 at 5.675 us.
+The typical record and the other five ripple runs finished. At trtol 1 the stops
+therefore fall where the guard's corners before the CLK rise act.
+
 1.8 Bench time limit in the sign-off run
 ----------------------------------------
 
