@@ -13,6 +13,14 @@ BUILD   := build
 LIB_typical   := $(LIBDIR)/sg13g2_stdcell_typ_1p20V_25C.lib
 LIB_slow_cold := $(LIBDIR)/sg13g2_stdcell_slow_1p08V_125C.lib
 LIB_fast_hot  := $(LIBDIR)/sg13g2_stdcell_fast_1p32V_m40C.lib
+
+# Crossed corners take the nearest Liberty. The kit has no fast one at 1.08 V
+# or 85 C, so those two take the typical one, the slower of the two near them.
+LIB_ss_low_hot            := $(LIB_slow_cold)
+LIB_ss_cold_fast_passives := $(LIB_slow_cold)
+LIB_ff_high_cold          := $(LIB_fast_hot)
+LIB_ff_low_hot            := $(LIB_typical)
+LIB_ff_hot_slow_passives  := $(LIB_typical)
 CORNERS       := typical slow_cold fast_hot
 
 .PHONY: all cosim core tran duty45 study robust crossed sigma quantizer test signoff clean
@@ -95,7 +103,7 @@ robust: cosim
 CROSSED := ss_low_hot ff_low_hot ff_high_cold ss_cold_fast_passives ff_hot_slow_passives
 CROSSED_BENCHES := ota1 ota2 comparator clockgen switch startup
 
-crossed: cosim
+crossed: cosim $(foreach c,$(CROSSED),$(BUILD)/cosim/delay_$(c).txt)
 	mkdir -p $(BUILD)/crossed
 	failed=0; for corner in $(CROSSED); do for b in $(CROSSED_BENCHES); do \
 	  signoff sim benches/crossed.toml $$b --corner $$corner --out $(BUILD)/crossed/$$b.$$corner \
