@@ -125,7 +125,9 @@ The DC gain misses its 45 dB design target at ss and 85 C (44.7 dB at 1.08 V), a
 between the locked corners.
 
 The comparator figures below come from the comparator bench (three comparators on the
-real ladder) and the comparator loop bench, each run with signoff sim at each corner.
+real ladder) and the comparator loop bench, each run with signoff sim at each corner. The
+threshold sigma comes from make sigma, 30 fixed-seed mismatch samples of the comparator
+bench at each corner (signoff run of benches/quantizer.toml, SIGNOFF PASS).
 
 =========================================  =========  ==========  =========
 Comparator figure                          typical    slow_cold   fast_hot
@@ -133,6 +135,9 @@ Comparator figure                          typical    slow_cold   fast_hot
 Decision at 1 mV (ns)                      0.35       0.63        0.25
 Preamplifier gain, summing node to latch   29.0       38.0        17.2
 Threshold history (mV)                     0.11       0.91        0.06
+Threshold sigma, t1 (mV)                   0.62       0.53        0.96
+Threshold sigma, t3 (mV)                   0.66       0.47        1.05
+Threshold sigma, -t3 (mV)                  0.84       0.64        1.30
 Input settling at the latch edge (mV)      0.003      0.040       0.001
 Load per side on the summer (fF)           11.7       11.4        11.1
 Auto-zero loop phase margin (deg)          94.4       90.9        98.4

@@ -339,3 +339,26 @@ in between. The repairs therefore did not double the cost per cycle. These decks
 with more ngspice processes than cores (up to 28 on 8), which also raises the CPU time
 of each, so they compare with each other but not with the first circuit's 5.5 s in a
 quiet run; a quiet comparison is not made.
+
+1.17 Crossed corners
+--------------------
+
+Each block's shortest bench ran once at five crossings of the specification's ranges
+(make crossed, benches/crossed.toml), outside CI. The bridge delays there come from the
+nearest stdcell Liberty: slow for the ss crossings, fast for ff at 1.32 V and -20 C, and
+typical for the two ff crossings at 85 C, for which the kit has no fast Liberty. The
+following table lists what missed; every other row of these benches was met.
+
+===============================  ================================  =====================
+Crossing                         Miss                              Status
+===============================  ================================  =====================
+ss, 1.08 V, 85 C                 OTA1 and OTA2 gain 44.66 and       listed, not mended
+                                 44.76 dB against the 45 dB plan
+ss, 1.08 V, -20 C, bcs passives  comparator decision 1.31 ns,       listed, not mended
+                                 threshold history 1.37 mV
+ff, 1.32 V, 85 C, wcs passives   preamplifier gain 14.6             listed, not mended
+===============================  ================================  =====================
+
+The start-up bench settled in 0.106 to 0.107 us at all five. The clock generator, the
+switch (THD -89.2 to -114.0 dB, bootstrap forward bias 38 to 73 mV) and the OTA UGF and
+phase margin met their rows at all five.
