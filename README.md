@@ -38,6 +38,7 @@ comes from the schematic or the extracted layout. "CI run" is the clean-clone ru
 | OTA1 phase margin | at least 60 deg | 70.5 deg worst | signoff sim of the ota1 bench, extracted |
 | Comparator decision at 1 mV | at most 1 ns | 0.35, 0.63, 0.25 ns (typical, slow_cold, fast_hot) | signoff sim comparator, schematic; 0.631 ns worst in the CI run |
 | Comparator preamplifier gain | at least 15 | 29.0, 38.0, 17.2 | signoff sim comparator, schematic |
+| Comparator threshold sigma, t1, t3 and -t3, 30 samples | at most 1.7 mV | 0.47 to 1.30 mV, worst -t3 at fast_hot | make sigma (signoff run of benches/quantizer.toml), schematic |
 | Comparator load on the summer | at most 15 fF a side | 11.7, 11.4, 11.1 fF | signoff sim comparator_loop, schematic |
 | Auto-zero loop phase margin | at least 45 deg | 94.4, 90.9, 98.4 deg | signoff sim comparator_loop, schematic |
 | Bootstrap junction forward bias | at most 200 mV | 52, 72, 65 mV | switch bench, schematic |
