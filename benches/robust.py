@@ -31,6 +31,7 @@ def main():
     parser.add_argument("--xtrtol", type=int, default=bench.XTRTOL,
                         help="run a candidate setting of the accuracy study")
     parser.add_argument("--guard", action="store_true", help="with the step guard")
+    parser.add_argument("--method", choices=["gear", "trap"], default="gear")
     args = parser.parse_args()
     work = ROOT / "build" / "robust"
     plan = []
@@ -41,7 +42,8 @@ def main():
             stimulus = bench.Stimulus(cycles=modulator.CYCLES, amplitude=modulator.AMPLITUDE,
                                       frequency=modulator.TONE,
                                       start=modulator.start_state(x1, x2))
-            plan.append((corner, index, env, bench.deck(env, ROOT, stimulus, delay, slew, guard=args.guard)))
+            plan.append((corner, index, env, bench.deck(env, ROOT, stimulus, delay, slew, guard=args.guard,
+                                                        method=args.method)))
 
     # a bounded number of segments at once, each its own folder
     results = []
@@ -79,7 +81,7 @@ def main():
     cpu = sum(r[1] for r in results) / sum(r[2] for r in results)
     summary = [f"segments {len(results)} of {modulator.CYCLES} cycles, stops {stops}",
                f"cpu_s_per_cycle {cpu:.2f}, wall {(time.time() - wall) / 60:.0f} min, {args.jobs} at once",
-               f"xtrtol {args.xtrtol}, reltol {bench.RELTOL}, step guard {'on' if args.guard else 'off'}"]
+               f"xtrtol {args.xtrtol}, reltol {bench.RELTOL}, step guard {'on' if args.guard else 'off'}, {args.method}"]
     lines = sorted(r[3] for r in results) + summary
     (work / "summary.txt").write_text("\n".join(lines) + "\n")
     print("\n".join(summary))

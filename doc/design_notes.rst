@@ -340,6 +340,16 @@ with more ngspice processes than cores (up to 28 on 8), which also raises the CP
 of each, so they compare with each other but not with the first circuit's 5.5 s in a
 quiet run; a quiet comparison is not made.
 
+Gear integration is the larger part of the cost. The same 100-cycle typical deck at
+trtol 1 took 639 s of CPU with the trapezoidal method (160 accepted points a cycle)
+against 1064 s with gear (232 points), and 750 s with the trapezoidal method and the
+step guard (272 points) against 1193 s with gear and the guard. Neither trapezoidal
+deck stopped in its 100 cycles. Gear replaced the trapezoidal method after stops during
+the supply ramp and in long runs (1.5), so the trapezoidal method with the guard joins
+the accuracy study as a third candidate, beside trtol 1 with gear (the sign-off decks)
+and xtrtol 7 with gear and the guard. These runs shared the machine with the sign-off
+run, so their figures compare with each other only.
+
 1.17 Crossed corners
 --------------------
 

@@ -153,7 +153,7 @@ def step_guard(duty):
                      f"rguard{i} guard{i} 0 1k" for i, (start, step) in enumerate(starts))
 
 
-def deck(env, root, stimulus, delay, slew, reltol=RELTOL, cosim=None, guard=GUARD):
+def deck(env, root, stimulus, delay, slew, reltol=RELTOL, cosim=None, guard=GUARD, method="gear"):
     vdd = float(env["VDD"])
     vddd = float(env["VDDD"])
     stop = stimulus.cycles * PERIOD
@@ -239,7 +239,7 @@ aout [d_o2 d_o1 d_o0 d_n7 d_n6 d_n5 d_n4 d_n3 d_n2 d_n1 d_n0 d_p7 d_p6 d_p5 d_p4
 .model output_bridge dac_bridge out_low=0 out_high={vddd} t_rise={slew} t_fall={slew}
 
 {ics}
-.options {SOLVER} method=gear reltol={reltol} abstol=1e-10 vntol=1e-4 rshunt=1e12 gmin=1e-10
+.options {SOLVER} method={method} reltol={reltol} abstol=1e-10 vntol=1e-4 rshunt=1e12 gmin=1e-10
 .tran 10p {stop} 0 {PERIOD / 5}
 .save {saves}
 .end

@@ -27,7 +27,9 @@ CONVERGENCE_CYCLES = 64
 REFERENCE = {"xtrtol": None, "reltol": 1e-4, "guard": True}
 CONVERGENCE = {"xtrtol": None, "reltol": 1e-5, "guard": True}
 CANDIDATES = {"trtol1_reltol3e-3": {"xtrtol": None, "reltol": 3e-3, "guard": False},
-              "xtrtol7_reltol3e-3_guard": {"xtrtol": 7, "reltol": 3e-3, "guard": True}}
+              "xtrtol7_reltol3e-3_guard": {"xtrtol": 7, "reltol": 3e-3, "guard": True},
+              "trap_trtol1_reltol3e-3_guard": {"xtrtol": None, "reltol": 3e-3, "guard": True,
+                                               "method": "trap"}}
 
 # The recorded run only supplies the decisions, so it takes the fastest setting.
 SOURCE = {"xtrtol": 7, "reltol": 3e-3, "guard": True}
@@ -118,7 +120,8 @@ def compare(candidate, reference, cycles, vdd):
 
 def run_set(env, folder, settings, cycles, delay, slew, library):
     text = bench.deck(env, ROOT, stimulus(cycles), delay, slew,
-                      reltol=settings["reltol"], cosim=library, guard=settings["guard"])
+                      reltol=settings["reltol"], cosim=library, guard=settings["guard"],
+                      method=settings.get("method", "gear"))
     return bench.start(folder, text, cycles, settings["xtrtol"])
 
 
