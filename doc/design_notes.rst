@@ -183,8 +183,9 @@ stands in the pending list. A first attempt with xtrtol 7 and the sparse solver 
 sign-off settings stopped at 188 ns (slow_cold) in the recorded run.
 
 The study now takes the step guard (1.7) into its reference, its convergence run and
-its recorded run, and compares two candidates with the reference: trtol 1 without the
-guard (the sign-off decks) and xtrtol 7 with it. The recorded run only supplies the
+its recorded run, and compares three candidates with the reference: trtol 1 without the
+guard (the sign-off decks), xtrtol 7 with it, and the trapezoidal method at trtol 1 with
+it (1.16). The recorded run only supplies the
 decisions, so it runs at xtrtol 7 with the guard. The reference at reltol 1e-4 costs
 about 35 s of CPU a cycle over its first five cycles (900 accepted points a cycle), so
 its 294 cycles take about three hours, and the study was not finished here.
@@ -347,8 +348,9 @@ step guard (272 points) against 1193 s with gear and the guard. Neither trapezoi
 deck stopped in its 100 cycles. Gear replaced the trapezoidal method after stops during
 the supply ramp and in long runs (1.5), so the trapezoidal method with the guard joins
 the accuracy study as a third candidate, beside trtol 1 with gear (the sign-off decks)
-and xtrtol 7 with gear and the guard. These runs shared the machine with the sign-off
-run, so their figures compare with each other only.
+and xtrtol 7 with gear and the guard. All these decks shared the machine with other
+runs (the gear decks with test segments, the trapezoidal ones with a sign-off run), so
+their figures compare with each other only roughly.
 
 1.17 Crossed corners
 --------------------
