@@ -153,6 +153,13 @@ modulator segment 1 at 4.25 us and the fast_hot ripple run of sample 1 at 5.675 
 The typical record and the other five ripple runs finished. At trtol 1 the stops
 therefore fall where the guard's corners before the CLK rise act.
 
+With the guard at xtrtol 7, the study's two recorded runs (294 cycles at slow_cold and
+at fast_hot) finished, and so did the first three typical segments of the robustness run
+(robust.py --xtrtol 7 at commit a168aed, where every deck had the guard): 550 cycles
+each, residual -65.00, -61.34 and -65.11 dBc, no late decision or unit change, 6.1 s of
+CPU a cycle on a shared machine and about 5 s on a free core. The robustness run was
+stopped there, so its slow_cold and fast_hot segments were not run.
+
 1.8 Bench time limit in the sign-off run
 ----------------------------------------
 
