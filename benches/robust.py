@@ -28,11 +28,12 @@ CORNERS = ("typical", "slow_cold", "fast_hot")
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--jobs", type=int, default=6)
-    parser.add_argument("--xtrtol", type=int, default=bench.XTRTOL,
+    parser.add_argument("--xtrtol", type=int, default=bench.SIGNOFF.xtrtol,
                         help="run a candidate setting of the accuracy study")
     parser.add_argument("--guard", action="store_true", help="with the step guard")
-    parser.add_argument("--method", choices=["gear", "trap"], default="gear")
+    parser.add_argument("--method", choices=["gear", "trap"], default=bench.SIGNOFF.method)
     args = parser.parse_args()
+    steps = bench.Steps(xtrtol=args.xtrtol, guard=args.guard, method=args.method)
     work = ROOT / "build" / "robust"
     plan = []
     for corner in CORNERS:
@@ -42,8 +43,7 @@ def main():
             stimulus = bench.Stimulus(cycles=modulator.CYCLES, amplitude=modulator.AMPLITUDE,
                                       frequency=modulator.TONE,
                                       start=modulator.start_state(x1, x2))
-            plan.append((corner, index, env, bench.deck(env, ROOT, stimulus, delay, slew, guard=args.guard,
-                                                        method=args.method)))
+            plan.append((corner, index, env, bench.deck(env, ROOT, stimulus, delay, slew, steps=steps)))
 
     # a bounded number of segments at once, each its own folder
     results = []
@@ -54,7 +54,7 @@ def main():
         while waiting and len(running) < args.jobs:
             corner, index, env, text = waiting.pop(0)
             process, run = bench.start(work / f"{corner}_segment{index}", text, modulator.CYCLES,
-                                       args.xtrtol)
+                                       steps.xtrtol)
             running[process.pid] = (process, run, corner, index, env)
         pid, status, usage = os.wait4(-1, 0)
         if pid not in running:
@@ -81,7 +81,7 @@ def main():
     cpu = sum(r[1] for r in results) / sum(r[2] for r in results)
     summary = [f"segments {len(results)} of {modulator.CYCLES} cycles, stops {stops}",
                f"cpu_s_per_cycle {cpu:.2f}, wall {(time.time() - wall) / 60:.0f} min, {args.jobs} at once",
-               f"xtrtol {args.xtrtol}, reltol {bench.RELTOL}, step guard {'on' if args.guard else 'off'}, {args.method}"]
+               f"{steps}"]
     lines = sorted(r[3] for r in results) + summary
     (work / "summary.txt").write_text("\n".join(lines) + "\n")
     print("\n".join(summary))

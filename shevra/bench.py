@@ -15,14 +15,21 @@ from . import decimation, rawfile
 PERIOD = 25e-9
 EDGE = 100e-12
 
-# Time step settings of every whole-modulator run. ngspice forces trtol to 1
-# in a deck with XSPICE devices and the log must say so. xtrtol would lift it,
-# and stays unset until the accuracy study (make study) has passed a value.
-# The step guard joins the sign-off decks with that value: at trtol 1 it adds
-# 12% of CPU per cycle, more than the sign-off run can take within CI's time.
-XTRTOL = None
-RELTOL = 3e-3
-GUARD = False
+@dataclass(frozen=True)
+class Steps:
+    """Time step settings of a whole-modulator run."""
+    xtrtol: object = None
+    reltol: float = 3e-3
+    guard: bool = False
+    method: str = "gear"
+
+
+# Sign-off settings. ngspice forces trtol to 1 in a deck with XSPICE devices
+# and the log must say so. xtrtol would lift it, and stays unset until the
+# accuracy study (make study) has passed a setting. The step guard joins the
+# sign-off decks with that setting: at trtol 1 it adds 12% of CPU per cycle,
+# more than the sign-off run can take within CI's time.
+SIGNOFF = Steps()
 SOLVER = "klu"
 PARENTS = ("integrator1", "integrator2", "quantizer", "shevra")
 BITS = ("dout2", "dout1", "dout0")
@@ -130,7 +137,7 @@ def bridge_delays(root, corner):
     return float(words[0]) * 1e-9, float(words[1]) * 1e-9
 
 
-def spiceinit(folder, xtrtol=XTRTOL):
+def spiceinit(folder, xtrtol=SIGNOFF.xtrtol):
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
     if xtrtol is not None:
@@ -153,7 +160,7 @@ def step_guard(duty):
                      f"rguard{i} guard{i} 0 1k" for i, (start, step) in enumerate(starts))
 
 
-def deck(env, root, stimulus, delay, slew, reltol=RELTOL, cosim=None, guard=GUARD, method="gear"):
+def deck(env, root, stimulus, delay, slew, cosim=None, steps=SIGNOFF):
     vdd = float(env["VDD"])
     vddd = float(env["VDDD"])
     stop = stimulus.cycles * PERIOD
@@ -176,7 +183,7 @@ def deck(env, root, stimulus, delay, slew, reltol=RELTOL, cosim=None, guard=GUAR
     nodes.update(stimulus.start)
     start = " ".join(f"v({node})={value}" for node, value in nodes.items())
     ics = f".ic {start}" if start else ""
-    guard = f"\n* step guard, breakpoints only\n{step_guard(stimulus.duty)}\n" if guard else ""
+    guard = f"\n* step guard, breakpoints only\n{step_guard(stimulus.duty)}\n" if steps.guard else ""
     saves = " ".join(
         ["v(clk)", "v(phi2d)", "v(xdut.phi2r)", "v(xdut.phi2)", "v(xdut.phi2v)", "v(xdut.latch)",
          "v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.x2p)", "v(xdut.x2n)",
@@ -239,7 +246,7 @@ aout [d_o2 d_o1 d_o0 d_n7 d_n6 d_n5 d_n4 d_n3 d_n2 d_n1 d_n0 d_p7 d_p6 d_p5 d_p4
 .model output_bridge dac_bridge out_low=0 out_high={vddd} t_rise={slew} t_fall={slew}
 
 {ics}
-.options {SOLVER} method={method} reltol={reltol} abstol=1e-10 vntol=1e-4 rshunt=1e12 gmin=1e-10
+.options {SOLVER} method={steps.method} reltol={steps.reltol} abstol=1e-10 vntol=1e-4 rshunt=1e12 gmin=1e-10
 .tran 10p {stop} 0 {PERIOD / 5}
 .save {saves}
 .end
@@ -251,10 +258,10 @@ class Run:
     folder: Path
     cpu_s: float
     cycles: int
-    xtrtol: object = XTRTOL
+    xtrtol: object = SIGNOFF.xtrtol
 
 
-def start(folder, text, cycles, xtrtol=XTRTOL):
+def start(folder, text, cycles, xtrtol=SIGNOFF.xtrtol):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder, xtrtol)

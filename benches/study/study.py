@@ -24,15 +24,14 @@ CYCLES = SETTLE + FILL + RECORD
 CONVERGENCE_CYCLES = 64
 
 # Reference and its own check, then the candidates
-REFERENCE = {"xtrtol": None, "reltol": 1e-4, "guard": True}
-CONVERGENCE = {"xtrtol": None, "reltol": 1e-5, "guard": True}
-CANDIDATES = {"trtol1_reltol3e-3": {"xtrtol": None, "reltol": 3e-3, "guard": False},
-              "xtrtol7_reltol3e-3_guard": {"xtrtol": 7, "reltol": 3e-3, "guard": True},
-              "trap_trtol1_reltol3e-3_guard": {"xtrtol": None, "reltol": 3e-3, "guard": True,
-                                               "method": "trap"}}
+REFERENCE = bench.Steps(reltol=1e-4, guard=True)
+CONVERGENCE = bench.Steps(reltol=1e-5, guard=True)
+CANDIDATES = {"trtol1_reltol3e-3": bench.SIGNOFF,
+              "xtrtol7_reltol3e-3_guard": bench.Steps(xtrtol=7, guard=True),
+              "trap_trtol1_reltol3e-3_guard": bench.Steps(guard=True, method="trap")}
 
 # The recorded run only supplies the decisions, so it takes the fastest setting.
-SOURCE = {"xtrtol": 7, "reltol": 3e-3, "guard": True}
+SOURCE = bench.Steps(xtrtol=7, guard=True)
 
 # Bounds: 10 dB under the quantization line, 15 dB under the ripple row,
 # last T change within 50 ps
@@ -118,11 +117,9 @@ def compare(candidate, reference, cycles, vdd):
             "t_change_unmatched": int(np.sum(one))}
 
 
-def run_set(env, folder, settings, cycles, delay, slew, library):
-    text = bench.deck(env, ROOT, stimulus(cycles), delay, slew,
-                      reltol=settings["reltol"], cosim=library, guard=settings["guard"],
-                      method=settings.get("method", "gear"))
-    return bench.start(folder, text, cycles, settings["xtrtol"])
+def run_set(env, folder, steps, cycles, delay, slew, library):
+    text = bench.deck(env, ROOT, stimulus(cycles), delay, slew, cosim=library, steps=steps)
+    return bench.start(folder, text, cycles, steps.xtrtol)
 
 
 def main():
@@ -136,10 +133,9 @@ def main():
     work.mkdir(parents=True, exist_ok=True)
     library = replay_library()
 
-    # recorded decisions: a closed-loop run at the chosen settings
-    text = bench.deck(env, ROOT, stimulus(CYCLES), delay, slew, reltol=SOURCE["reltol"],
-                      guard=SOURCE["guard"])
-    run, = bench.wait([bench.start(work / "source", text, CYCLES, SOURCE["xtrtol"])])
+    # recorded decisions: a closed-loop run
+    text = bench.deck(env, ROOT, stimulus(CYCLES), delay, slew, steps=SOURCE)
+    run, = bench.wait([bench.start(work / "source", text, CYCLES, SOURCE.xtrtol)])
     counts = thermometer_counts(rawfile.read(run.folder / "run.raw"), vdd)
     hexes = "\n".join(f"{c:x}" for c in counts) + "\n" + "0\n" * 16
 
