@@ -117,6 +117,24 @@ def compare(candidate, reference, cycles, vdd):
             "t_change_unmatched": int(np.sum(one))}
 
 
+def finished(folder, text, cycles, xtrtol):
+    """An earlier run of the same deck text that ran to its end, or None."""
+    deck, log, raw = folder / "run.sp", folder / "run.log", folder / "run.raw"
+    if not (deck.exists() and log.exists() and raw.exists()) or deck.read_text() != text:
+        return None
+    lines = log.read_text(errors="replace")
+    if ("Total analysis time" not in lines or not bench.trtol_shown(lines, xtrtol)
+            or any(line.lower().startswith("error") or "timestep too small" in line.lower()
+                   for line in lines.splitlines())):
+        return None
+    data = rawfile.read(raw)
+    if data["time"][-1] < cycles * bench.PERIOD * 0.999:
+        return None
+    seconds = float(lines.split("Total analysis time (seconds) =")[1].split()[0])
+    print(f"study: {folder} kept from an earlier run of the same deck")
+    return bench.Run(folder, seconds, cycles, xtrtol)
+
+
 def run_set(env, folder, steps, cycles, delay, slew, library):
     text = bench.deck(env, ROOT, stimulus(cycles), delay, slew, cosim=library, steps=steps)
     return bench.start(folder, text, cycles, steps.xtrtol)
@@ -133,9 +151,11 @@ def main():
     work.mkdir(parents=True, exist_ok=True)
     library = replay_library()
 
-    # recorded decisions: a closed-loop run
+    # recorded decisions: a closed-loop run, kept when its deck is unchanged
     text = bench.deck(env, ROOT, stimulus(CYCLES), delay, slew, steps=SOURCE)
-    run, = bench.wait([bench.start(work / "source", text, CYCLES, SOURCE.xtrtol)])
+    run = finished(work / "source", text, CYCLES, SOURCE.xtrtol)
+    if run is None:
+        run, = bench.wait([bench.start(work / "source", text, CYCLES, SOURCE.xtrtol)])
     counts = thermometer_counts(rawfile.read(run.folder / "run.raw"), vdd)
     hexes = "\n".join(f"{c:x}" for c in counts) + "\n" + "0\n" * 16
 
