@@ -259,6 +259,7 @@ class Run:
     cpu_s: float
     cycles: int
     xtrtol: object = SIGNOFF.xtrtol
+    problems: list = field(default_factory=list)
 
 
 def start(folder, text, cycles, xtrtol=SIGNOFF.xtrtol):
@@ -279,10 +280,12 @@ def trtol_shown(log, xtrtol):
     return f"Override trtol to {xtrtol:g} for xspice" in log
 
 
-def wait(jobs):
+def wait(jobs, keep_going=False):
     """Wait for every process; the first failure stops the others.
 
-    CPU time is taken from each child's rusage.
+    With keep_going the others run on, and each run's failures are left in
+    its problems list instead of raised. CPU time is taken from each child's
+    rusage.
     """
     waiting = {process.pid: (process, run) for process, run in jobs}
     runs = []
@@ -304,7 +307,9 @@ def wait(jobs):
             problems = [f"{run.folder}: ngspice exit {process.returncode}"]
         if not problems and not trtol_shown(log, run.xtrtol):
             problems = [f"{run.folder}: log does not show trtol {run.xtrtol or 1}"]
-        if problems:
+        if problems and keep_going:
+            run.problems = problems
+        elif problems:
             failed += problems
             # a failed segment voids the record, so the others stop now
             for other, _ in waiting.values():

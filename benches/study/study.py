@@ -167,8 +167,12 @@ def main():
         (work / name).mkdir(parents=True, exist_ok=True)
         (work / name / "replay.hex").write_text(hexes)
         jobs.append(run_set(env, work / name, settings, cycles, delay, slew, library))
-    runs = {run.folder.name: run for run in bench.wait(jobs)}
-    data = {name: rawfile.read(work / name / "run.raw") for name in plan}
+    # a candidate that stops fails on its own; the reference runs on
+    runs = {run.folder.name: run for run in bench.wait(jobs, keep_going=True)}
+    for name in ("reference", "convergence"):
+        if runs[name].problems:
+            raise bench.BenchError("; ".join(runs[name].problems))
+    data = {name: rawfile.read(work / name / "run.raw") for name in plan if not runs[name].problems}
 
     # the replay must follow the recorded run
     live = thermometer_counts(data["reference"], vdd)
@@ -181,6 +185,10 @@ def main():
     results = {"convergence": compare(data["convergence"], data["reference"],
                                       CONVERGENCE_CYCLES, vdd)}
     for name in CANDIDATES:
+        if runs[name].problems:
+            ok = False
+            lines.append(f"{name}: FAIL, the run did not finish: {'; '.join(runs[name].problems)}")
+            continue
         results[name] = compare(data[name], data["reference"], CYCLES, vdd)
     for name, result in results.items():
         cpu = runs[name].cpu_s / runs[name].cycles
