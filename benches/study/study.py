@@ -26,9 +26,10 @@ CONVERGENCE_CYCLES = 64
 # Reference and its own check, then the candidates
 REFERENCE = bench.Steps(reltol=1e-4, guard=True)
 CONVERGENCE = bench.Steps(reltol=1e-5, guard=True)
-CANDIDATES = {"trtol1_reltol3e-3": bench.SIGNOFF,
+CANDIDATES = {"trtol1_reltol3e-3": bench.Steps(),
               "xtrtol7_reltol3e-3_guard": bench.Steps(xtrtol=7, guard=True),
-              "trap_trtol1_reltol3e-3_guard": bench.Steps(guard=True, method="trap")}
+              "trap_trtol1_reltol3e-3_guard": bench.Steps(guard=True, method="trap"),
+              "trap_xtrtol7_reltol3e-3_guard": bench.Steps(xtrtol=7, guard=True, method="trap")}
 
 # The recorded run only supplies the decisions, so it takes the fastest setting.
 SOURCE = bench.Steps(xtrtol=7, guard=True)
@@ -135,11 +136,6 @@ def finished(folder, text, cycles, xtrtol):
     return bench.Run(folder, seconds, cycles, xtrtol)
 
 
-def run_set(env, folder, steps, cycles, delay, slew, library):
-    text = bench.deck(env, ROOT, stimulus(cycles), delay, slew, cosim=library, steps=steps)
-    return bench.start(folder, text, cycles, steps.xtrtol)
-
-
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", required=True, choices=["slow_cold", "fast_hot", "typical"])
@@ -163,12 +159,22 @@ def main():
     plan = {"reference": (REFERENCE, CYCLES), "convergence": (CONVERGENCE, CONVERGENCE_CYCLES)}
     plan.update({name: (settings, CYCLES) for name, settings in CANDIDATES.items()})
     jobs = []
+    runs = {}
     for name, (settings, cycles) in plan.items():
-        (work / name).mkdir(parents=True, exist_ok=True)
-        (work / name / "replay.hex").write_text(hexes)
-        jobs.append(run_set(env, work / name, settings, cycles, delay, slew, library))
+        folder = work / name
+        text = bench.deck(env, ROOT, stimulus(cycles), delay, slew, cosim=library, steps=settings)
+        kept = None
+        if (folder / "replay.hex").exists() and (folder / "replay.hex").read_text() == hexes:
+            kept = finished(folder, text, cycles, settings.xtrtol)
+        if kept:
+            runs[name] = kept
+            continue
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "replay.hex").write_text(hexes)
+        jobs.append(bench.start(folder, text, cycles, settings.xtrtol))
+
     # a candidate that stops fails on its own; the reference runs on
-    runs = {run.folder.name: run for run in bench.wait(jobs, keep_going=True)}
+    runs.update({run.folder.name: run for run in bench.wait(jobs, keep_going=True)})
     for name in ("reference", "convergence"):
         if runs[name].problems:
             raise bench.BenchError("; ".join(runs[name].problems))
