@@ -107,8 +107,9 @@ def compare(candidate, reference, cycles, vdd):
     ripple = np.hypot(coefficients[1], coefficients[2]) / decimation.sinc3_gain(RIPPLE)
     ripple_dbfs = 20 * np.log10(max(ripple, 1e-15) / decimation.FULL_SCALE)
 
-    last_candidate = last_t_changes(candidate, count, vdd)
-    last_reference = last_t_changes(reference, count, vdd)
+    # T timing over the same cycles as the x1 step, after the start from .ic
+    last_candidate = last_t_changes(candidate, count, vdd)[SETTLE:]
+    last_reference = last_t_changes(reference, count, vdd)[SETTLE:]
     both = np.isfinite(last_candidate) & np.isfinite(last_reference)
     one = np.isfinite(last_candidate) != np.isfinite(last_reference)
     shift = np.abs(last_candidate[both] - last_reference[both]) * 1e12
