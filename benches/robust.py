@@ -30,7 +30,7 @@ def main():
     parser.add_argument("--jobs", type=int, default=6)
     parser.add_argument("--xtrtol", type=int, default=bench.SIGNOFF.xtrtol,
                         help="run a candidate setting of the accuracy study")
-    parser.add_argument("--guard", action="store_true", help="with the step guard")
+    parser.add_argument("--guard", action=argparse.BooleanOptionalAction, default=bench.SIGNOFF.guard)
     parser.add_argument("--method", choices=["gear", "trap"], default=bench.SIGNOFF.method)
     args = parser.parse_args()
     steps = bench.Steps(xtrtol=args.xtrtol, guard=args.guard, method=args.method)

@@ -36,7 +36,8 @@ def main():
     vdd = float(env["VDD"])
     stimulus = bench.Stimulus(cycles=CYCLES, amplitude=0.0, frequency=1e5, ramp=RAMP,
                               saves=("xdut.gatep", "vinp", "xdut.phi1d"))
-    job = bench.start(work / "startup", bench.deck(env, ROOT, stimulus, delay, slew), CYCLES)
+    text = bench.deck(env, ROOT, stimulus, delay, slew, steps=bench.RAMP)
+    job = bench.start(work / "startup", text, CYCLES, bench.RAMP.xtrtol)
     run, = bench.wait([job])
     data = rawfile.read(run.folder / "run.raw")
     t = data["time"]

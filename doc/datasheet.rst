@@ -222,13 +222,13 @@ model, which is not built yet.
 8. Open items
 =============
 
-Whole-modulator runs in the sign-off decks stop on an ngspice "timestep too small" about
-once in 150 to 500 simulated cycles. A stop follows one Newton failure at a fast edge of
-the cycle, which ngspice's OSDI load retries from the failed iterate (design notes 1.7).
-Breakpoint-only sources that keep the step short at those edges (the step guard) ended
-the stops in test segments, but they stay off in the sign-off decks until the time step
-accuracy study has passed an xtrtol to go with them, because at trtol 1 they add 12% of
-CPU to a sign-off run that already comes close to CI's time. The residual at slow_cold
-and fast_hot, the ripple runs, the accuracy study and the robustness run have no figure
-yet for that reason. The model, the DWA bench and its flow are not built. Every open
-item stands in the project's pending list with its reason.
+With gear integration at trtol 1, whole-modulator runs stopped on an ngspice "timestep
+too small" about once in 150 to 500 simulated cycles. A stop follows one Newton failure
+at a fast edge of the cycle, which ngspice's OSDI load retries from the failed iterate
+(design notes 1.7). The sign-off decks now carry breakpoint-only sources that keep the
+step short at those edges (the step guard) and use the trapezoidal method, which the
+time step accuracy study placed within its reference's own convergence (design notes
+1.9). The robustness run has not run at this setting yet. The outer comparator
+thresholds sit 5 to 11 mV outside their taps, because the tap switches open before the
+auto-zero switches (design notes 1.18). The model, the DWA bench and its flow are not
+built. Every open item stands in the project's pending list with its reason.

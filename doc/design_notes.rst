@@ -197,6 +197,30 @@ decisions, so it runs at xtrtol 7 with the guard. The reference at reltol 1e-4 c
 about 35 s of CPU a cycle over its first five cycles (900 accepted points a cycle), so
 its 294 cycles take about three hours, and the study was not finished here.
 
+A fourth candidate, the trapezoidal method at xtrtol 7 with the guard, joined the study
+at commit cd80614. The T timing is compared over the record, after the eight settling
+cycles, as the x1 step is, because the first cycles start from .ic and the convergence
+run differed there by 169 ps in cycle 0 at slow_cold. Over the first 82 cycles of the
+reference at slow_cold and 87 at fast_hot, the rms difference of x1's step from the
+reference was as follows (the 64-cycle convergence run over its first 29 and 30 cycles).
+
+=========================================  ==================  =================
+Setting                                    slow_cold (uV rms)  fast_hot (uV rms)
+=========================================  ==================  =================
+convergence run, reltol 1e-5               31.8                2.0
+gear, trtol 1                              360.9               48.3
+gear, xtrtol 7, guard                      427.0               374.6
+trapezoidal, trtol 1, guard                22.9                10.3
+trapezoidal, xtrtol 7, guard               93.1                stopped at 88 ns
+=========================================  ==================  =================
+
+The trapezoidal method at trtol 1 with the guard lies within the reference's own
+convergence, so the sign-off decks now use it. A white step error of 200 uV rms would
+already reach the in-band bound of -76 dBc. The start-up bench keeps gear at trtol 1
+without the guard, because the trapezoidal method stopped during the supply ramp (1.5).
+The last T change differed by up to 250 ps at slow_cold in cycle 30 for every candidate,
+where the reference's decision came 0.71 ns after the latch edge, a slow regeneration.
+
 1.10 Latch to DAC path at slow_cold
 -----------------------------------
 
@@ -381,3 +405,31 @@ ff, 1.32 V, 85 C, wcs passives   preamplifier gain 14.6             listed, not 
 The start-up bench settled in 0.106 to 0.107 us at all five. The clock generator, the
 switch (THD -89.2 to -114.0 dB, bootstrap forward bias 38 to 73 mV) and the OTA UGF and
 phase margin met their rows at all five.
+
+1.18 Outer thresholds at the latch edge
+---------------------------------------
+
+The typical record of the CI run at 83aacc6 counted 47 decisions of 7588 that differ
+from the summing node at the latch edge by more than a fifth of a step, 45 of them on
+t6, t5 and t0. Read against the summing node over that record (both segments), each
+comparator decides as if its threshold sat this far from its tap: t0 about -10 mV, t1
+-6.5, t2 -0.3, t3 -1.5, t4 +2.8, t5 +5.3, t6 +11.3. The summing node is settled over the
+last 2 ns before the latch edge, so the comparator sees a shifted threshold, not a moving
+input.
+
+A 40-cycle typical deck with the comparator nodes saved shows where the shift is made.
+At the end of each auto-zero the preamplifier gate difference is within 0.4 mV of zero,
+but at zero overdrive in the following decision it is -5.3 mV on the t6 comparator, -4.0
+on t5, -0.5 on t3 and +1.7 on t0, in proportion to the tap. The tap switches put their
+channel charge on the Caz bottom plate, and that charge depends on the tap voltage. It is
+stored when the auto-zero switches are still closed as the tap switches open. In the
+clock generator phi2rb is an inverter after phi2r, so the tap NMOS (on phi2r) opens
+before the auto-zero PMOS (on phi2rb).
+
+The comparator bench shows the same pattern with ideal, simultaneous phases: offset 0.96
+mV on t1 and +2.8 and -2.8 mV on t3 and -t3 at typical, the same with the input common
+mode at 0.72 V. With the input and tap switches on a copy of phi2r delayed by 100, 200
+and 500 ps, the t3 offset fell to 1.63, 1.38 and 0.50 mV. The fix is a delayed phase for
+the input and tap switches from the clock generator, so that the gate side opens first.
+It is not in the netlist yet, because the accuracy study (1.9) must rerun on any change
+of the analog netlist, and stands in the pending list.

@@ -52,11 +52,11 @@ The analog netlist holds 644 transistors. A typical-corner cycle costs 9.1 s of 
 the CI run and 10.6 s in 100-cycle decks on a loaded machine, against the 2.5 s aim, with about 230
 accepted points a cycle around the CLK edges. The main record is two 512-cycle segments
 (550 cycles each with 8 settling cycles and 30 cycles that fill the sinc3 window) and
-each ripple run is 256 cycles (294 in all). Whole-modulator runs in the sign-off decks
-still stop on "timestep too small" about once in 150 to 500 cycles, and those rows stand
-in the pending list with that reason. A step guard of breakpoint-only sources ended the
-stops in test segments at xtrtol 7 (7.1 s a cycle there), and joins the sign-off decks
-with the xtrtol that the accuracy study passes (design notes 1.7 and 1.9).
+each ripple run is 256 cycles (294 in all). With gear at trtol 1, whole-modulator runs
+stopped on "timestep too small" about once in 150 to 500 cycles. The sign-off decks now
+run the trapezoidal method at trtol 1 with a step guard of breakpoint-only sources,
+which the accuracy study found as close to its reference as the reference's own
+convergence run, at 7.5 s a cycle in 100-cycle decks (design notes 1.7, 1.9 and 1.16).
 The datasheet is doc/datasheet.rst.
 
 ## Use
