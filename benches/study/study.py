@@ -120,21 +120,26 @@ def compare(candidate, reference, cycles, vdd):
 
 
 def finished(folder, text, cycles, xtrtol):
-    """An earlier run of the same deck text that ran to its end, or None."""
+    """An earlier run of the same deck text that ended, or None.
+
+    A run that stopped on "timestep too small" is kept with its stop, because
+    the same deck stops at the same time again.
+    """
     deck, log, raw = folder / "run.sp", folder / "run.log", folder / "run.raw"
     if not (deck.exists() and log.exists() and raw.exists()) or deck.read_text() != text:
         return None
     lines = log.read_text(errors="replace")
-    if ("Total analysis time" not in lines or not bench.trtol_shown(lines, xtrtol)
-            or any(line.lower().startswith("error") or "timestep too small" in line.lower()
-                   for line in lines.splitlines())):
-        return None
-    data = rawfile.read(raw)
-    if data["time"][-1] < cycles * bench.PERIOD * 0.999:
+    if "Total analysis time" not in lines or not bench.trtol_shown(lines, xtrtol):
         return None
     seconds = float(lines.split("Total analysis time (seconds) =")[1].split()[0])
+    run = bench.Run(folder, seconds, cycles, xtrtol)
+    run.problems = [f"{folder}: {line.strip()}" for line in lines.splitlines()
+                    if "timestep too small" in line.lower()]
+    errors = [line for line in lines.splitlines() if line.lower().startswith("error")]
+    if errors or (not run.problems and rawfile.read(raw)["time"][-1] < cycles * bench.PERIOD * 0.999):
+        return None
     print(f"study: {folder} kept from an earlier run of the same deck")
-    return bench.Run(folder, seconds, cycles, xtrtol)
+    return run
 
 
 def main():
@@ -151,7 +156,7 @@ def main():
     # recorded decisions: a closed-loop run, kept when its deck is unchanged
     text = bench.deck(env, ROOT, stimulus(CYCLES), delay, slew, steps=SOURCE)
     run = finished(work / "source", text, CYCLES, SOURCE.xtrtol)
-    if run is None:
+    if run is None or run.problems:
         run, = bench.wait([bench.start(work / "source", text, CYCLES, SOURCE.xtrtol)])
     counts = thermometer_counts(rawfile.read(run.folder / "run.raw"), vdd)
     hexes = "\n".join(f"{c:x}" for c in counts) + "\n" + "0\n" * 16
