@@ -183,34 +183,33 @@ There are no guard rings or density fill yet, and antenna rules are not run.
 7. Results
 ==========
 
-The whole-modulator figures below are those of the first circuit, from schematic
-simulation in the sign-off run of the clean clone on 2026-12-20 before the repairs. The
-repaired netlist has not finished a whole-modulator record yet (design notes 1.16). The
-block figures come from the block benches run with signoff sim at each corner on the
-repaired cells.
+The whole-modulator figures below come from schematic simulation of the repaired netlist
+in the clean-clone CI run at commit 652e1a5, with the trapezoidal method and the step
+guard. The block figures come from the same run or from the block benches run with
+signoff sim at each corner.
 
 ===========================================  ===============  ==========================
 Figure                                       Limit            Result
 ===========================================  ===============  ==========================
-Residual, -1 dBFS at 0.156 MHz, typical      <= -45 dBc       -62.9 dBc (first circuit)
-Analog-supply power, typical                 <= 3 mW          0.947 mW (first circuit)
-Late decisions, typical                      0                0 (first circuit)
+Residual, -1 dBFS at 0.156 MHz, typical      <= -45 dBc       -63.15 dBc
+Residual, slow_cold and fast_hot             <= -40 dBc       -62.06 and -64.02 dBc
+Analog-supply power, typical                 <= 3 mW          0.938 mW
+Late decisions, every corner                 0                0
 OTA1 UGF, every corner and temperature       >= 200 MHz       316.9 to 523.0 MHz
                                                               (extracted)
 OTA1 phase margin                            >= 60 deg        70.5 deg worst (extracted)
 OTA2 phase margin                            >= 60 deg        72.0 deg worst
-Ripple spur, 10 mVpp at 1.1 MHz              <= -55 dBFS      -70.2 and -66.5 dBFS (two
-                                                              of six runs, first circuit)
-Start-up settling                            <= 2 us          0.107 us (slow_cold) and
-                                                              0.106 us (fast_hot),
-                                                              repaired netlist
-Switch THD, 1 Vpp differential (stretch)     <= -80 dB        -91.8 dB worst (schematic),
+Ripple spur, 10 mVpp at 1.1 MHz              <= -55 dBFS      -61.98 dBFS worst
+                                                              (slow_cold sample 1),
+                                                              all six runs
+Start-up settling                            <= 2 us          0.107 us worst
+Switch THD, 1 Vpp differential (stretch)     <= -80 dB        -93.3 dB worst (schematic),
                                                               -86.7 dB at slow_cold with
                                                               the drawn array
-Bootstrap junction forward bias              <= 200 mV        72 mV worst
+Bootstrap junction forward bias              <= 200 mV        71 mV worst
 ===========================================  ===============  ==========================
 
-The output spectrum of the first whole run is shown below. The tone sits at -1 dBFS and
+The output spectrum of the first circuit's whole run is shown below. The tone sits at -1 dBFS and
 the quantization noise rises at 40 dB a decade above the band edge (dashed).
 
 .. image:: output_spectrum.png

@@ -22,19 +22,23 @@ The first integrator is drawn, and the repairs of the review of the first circui
 (comparator, bootstrap, DWA path, phi2v, switch and CMFB benches). The table below gives
 the figures this state has been run for, each with the run that made it and whether it
 comes from the schematic or the extracted layout. "CI run" is the clean-clone run of
-.ci/run at commit 83aacc6 (empty HOME, 97 minutes, exit 0, SIGNOFF OPEN for shevra).
+.ci/run at commit 652e1a5 (empty HOME, 115 minutes). It passed ota1 and
+integrator1_array and ended SIGNOFF FAIL for shevra only because the pending list still
+held the unmeasured peak SNDR stretch row, which the next commit moved under the
+project's own key. "Earlier CI run" is the clean-clone run at commit 83aacc6.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| Sine-fit residual, -1 dBFS, 0.156 MHz, typical | at most -45 dBc | -62.4 dBc (segments -62.3 and -62.6) | CI run, schematic |
-| Sine-fit residual, slow_cold and fast_hot | at most -40 dBc | no figure: ngspice stopped (timestep too small) on a CLK rise, at 4.25 us (slow_cold) and 1.175 us (fast_hot) | CI run |
-| Analog-supply power, typical | at most 3 mW | 0.937 mW | CI run, schematic |
-| Late decisions and late DAC unit changes, typical | none | 0 and 0 | CI run, schematic |
-| x1 and x2 peak, typical | | 0.245 V and 0.166 V | CI run, schematic |
-| Comparator decisions that disagree with the summing node by over a fifth of a step, typical | | 47 of 7588 (1084 cycles, 7 comparators), 0 in a 16-cycle deck | CI run, schematic |
-| Ripple spur, 10 mVpp at 1.1 MHz on VDDA | at most -55 dBFS | -64.5 and -72.6 (typical), -74.6 and -66.4 (slow_cold), -65.0 (fast_hot sample 2); fast_hot sample 1 stopped at 5.675 us on a CLK rise | CI run, schematic with mismatch |
+| Sine-fit residual, -1 dBFS, 0.156 MHz, typical | at most -45 dBc | -63.15 dBc (segments -62.26 and -64.28) | CI run, schematic |
+| Sine-fit residual, slow_cold and fast_hot | at most -40 dBc | -62.06 dBc (segments -63.59 and -60.93) and -64.02 dBc (segments -63.34 and -64.83) | CI run, schematic |
+| Analog-supply power | at most 3 mW at typical | 0.938 mW (0.748 and 1.146 mW at slow_cold and fast_hot) | CI run, schematic |
+| Late decisions and late DAC unit changes | none | 0 and 0 at all three corners | CI run, schematic |
+| x1 and x2 peak | | 0.239 and 0.169 V (typical), 0.242 and 0.112 V (slow_cold), 0.250 and 0.185 V (fast_hot) | CI run, schematic |
+| x1 and x2 movement over the last ns of phase 2 | | 0.07 and 0.02 mV (typical), 0.68 and 2.27 mV (slow_cold), 0.53 and 0.02 mV (fast_hot) | CI run, schematic |
+| Comparator decisions that disagree with the summing node by over a fifth of a step | | 42, 0 and 54 of about 7600 (typical, slow_cold, fast_hot) | CI run, schematic |
+| Ripple spur, 10 mVpp at 1.1 MHz on VDDA | at most -55 dBFS | -62.59 and -72.62 (typical), -61.98 and -73.55 (slow_cold), -78.77 and -65.02 (fast_hot) | CI run, schematic with mismatch |
 | Start-up settling after 90% supply | at most 2 us | 0.106, 0.107, 0.106 us (typical, slow_cold, fast_hot) | CI run, schematic |
-| OTA1 UGF, 3 corners x 3 temperatures | at least 200 MHz | 316.9 to 523.0 MHz | CI run of signoff/ota1.toml, extracted |
+| OTA1 UGF, 3 corners x 3 temperatures | at least 200 MHz | 316.9 to 523.0 MHz | earlier CI run of signoff/ota1.toml, extracted |
 | OTA1 phase margin | at least 60 deg | 70.5 deg worst | signoff sim of the ota1 bench, extracted |
 | Comparator decision at 1 mV | at most 1 ns | 0.35, 0.63, 0.25 ns (typical, slow_cold, fast_hot) | signoff sim comparator, schematic; 0.631 ns worst in the CI run |
 | Comparator preamplifier gain | at least 15 | 29.0, 38.0, 17.2 | signoff sim comparator, schematic |
@@ -48,15 +52,16 @@ comes from the schematic or the extracted layout. "CI run" is the clean-clone ru
 | Peak SNDR (model) | at least 60 dB | model not built yet | |
 | Model agreement | within 3 dB | model not built yet | |
 
-The analog netlist holds 644 transistors. A typical-corner cycle costs 9.1 s of CPU in
-the CI run and 10.6 s in 100-cycle decks on a loaded machine, against the 2.5 s aim, with about 230
-accepted points a cycle around the CLK edges. The main record is two 512-cycle segments
+The analog netlist holds 644 transistors. A typical-corner cycle costs 7.7 s of CPU in
+the CI run (7.6 to 7.9 s in every modulator and ripple run there), against the 2.5 s aim.
+The earlier gear setting cost 9.1 s in the earlier CI run. The main record is two 512-cycle segments
 (550 cycles each with 8 settling cycles and 30 cycles that fill the sinc3 window) and
 each ripple run is 256 cycles (294 in all). With gear at trtol 1, whole-modulator runs
 stopped on "timestep too small" about once in 150 to 500 cycles. The sign-off decks now
 run the trapezoidal method at trtol 1 with a step guard of breakpoint-only sources,
 which the accuracy study found as close to its reference as the reference's own
-convergence run, at 7.5 s a cycle in 100-cycle decks (design notes 1.7, 1.9 and 1.16).
+convergence run (design notes 1.7, 1.9 and 1.16). All twelve whole-modulator runs of the
+CI run finished at that setting.
 The datasheet is doc/datasheet.rst.
 
 ## Use
