@@ -160,6 +160,14 @@ each, residual -65.00, -61.34 and -65.11 dBc, no late decision or unit change, 6
 CPU a cycle on a shared machine and about 5 s on a free core. The robustness run was
 stopped there, so its slow_cold and fast_hot segments were not run.
 
+The accuracy study rejected xtrtol 7 (1.9), so the sign-off decks now take the guard
+with the trapezoidal method at trtol 1. In the clean-clone CI run of commit 652e1a5 all
+twelve whole-modulator runs at that setting finished: the six 550-cycle segments of the
+three corners and the six 294-cycle ripple runs. In the study, the gear candidate at
+trtol 1 without the guard stopped at 4.45 us at fast_hot, the trapezoidal candidate at
+xtrtol 7 with the guard stopped at 88 ns at fast_hot, and the trapezoidal candidate at
+trtol 1 with the guard finished at both corners.
+
 1.8 Bench time limit in the sign-off run
 ----------------------------------------
 
@@ -382,6 +390,15 @@ the accuracy study as a third candidate, beside trtol 1 with gear (the sign-off 
 and xtrtol 7 with gear and the guard. All these decks shared the machine with other
 runs (the gear decks with test segments, the trapezoidal ones with a sign-off run), so
 their figures compare with each other only roughly.
+
+In the clean-clone CI run of commit 652e1a5, with the trapezoidal method and the guard,
+every modulator and ripple run cost 7.6 to 7.9 s of CPU a cycle, with eleven ngspice
+processes on eight cores. The modulator bench took 101 to 104 minutes against its
+110-minute limit, and the whole run 115 minutes, of which the first 20 minutes shared
+the machine with the study's runs. The sign-off command runs the modulator's two
+segments as one job, so eleven processes run at once and the sixth ripple run starts only
+when the first ones end. Nearly all of CI's 120 minutes is therefore taken, and the cost
+per cycle must come down (2.5 s is the aim) before any more simulation joins it.
 
 1.17 Crossed corners
 --------------------
