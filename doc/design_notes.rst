@@ -434,7 +434,8 @@ comparator decides as if its threshold sat this far from its tap: t0 about -10 m
 last 2 ns before the latch edge, so the comparator sees a shifted threshold, not a moving
 input.
 
-A 40-cycle typical deck with the comparator nodes saved shows where the shift is made.
+A 40-cycle typical deck of the same netlist (commit be7a87a) with the comparator nodes
+saved shows where the shift is made.
 At the end of each auto-zero the preamplifier gate difference is within 0.4 mV of zero,
 but at zero overdrive in the following decision it is -5.3 mV on the t6 comparator, -4.0
 on t5, -0.5 on t3 and +1.7 on t0, in proportion to the tap. The tap switches put their
@@ -448,5 +449,23 @@ mV on t1 and +2.8 and -2.8 mV on t3 and -t3 at typical, the same with the input 
 mode at 0.72 V. With the input and tap switches on a copy of phi2r delayed by 100, 200
 and 500 ps, the t3 offset fell to 1.63, 1.38 and 0.50 mV. The fix is a delayed phase for
 the input and tap switches from the clock generator, so that the gate side opens first.
-It is not in the netlist yet, because the accuracy study (1.9) must rerun on any change
-of the analog netlist, and stands in the pending list.
+
+The fix is built on the branch comparator-phase: phi2rd and phi2rdb follow phi2r with
+0.50, 0.64 and 0.41 ns on its falling edge (typical, slow_cold, fast_hot) and 0.11 to
+0.24 ns on its rising edge, for 9 more transistors in the clock generator. The following
+table gives the comparator bench (signoff sim) before and after.
+
+==================  ==================  ==================  ==================
+Figure              typical             slow_cold           fast_hot
+==================  ==================  ==================  ==================
+offset_mv (t1)      0.96 to 0.17        1.05 to 0.13        0.71 to 0.11
+offset_t3_mv        2.82 to 0.50        2.93 to 0.41        2.15 to 0.32
+history_mv          0.11 to 0.19        0.91 to 0.75        0.06 to 0.12
+decision_ns         0.35 to 0.35        0.63 to 0.62        0.25 to 0.25
+==================  ==================  ==================  ==================
+
+The rise of the history at typical and fast_hot is not explained. The fix is not in the
+netlist of the main line yet, because the accuracy study (1.9) must rerun on any change
+of the analog netlist and the new edge near the CLK rise has not been through the
+robustness run. The CI run of commit 652e1a5 counted 42, 0 and 54 disagreeing
+decisions at typical, slow_cold and fast_hot.
