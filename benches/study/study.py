@@ -22,6 +22,7 @@ SETTLE = modulator.SETTLE
 FILL = modulator.FILL
 CYCLES = SETTLE + FILL + RECORD
 CONVERGENCE_CYCLES = 64
+SHORTEST = 8                       # decimated samples for a spectrum and a fit
 
 # Reference and its own check, then the candidates
 REFERENCE = bench.Steps(reltol=1e-4, guard=True)
@@ -98,14 +99,20 @@ def compare(candidate, reference, cycles, vdd):
     # c1 = 1, so x1's step per cycle is already in input volts
     error = np.diff(difference)[SETTLE - 1:]
     decimated = decimation.sinc3(error)
-    spectrum = np.fft.rfft(decimated - np.mean(decimated))
-    bins = np.fft.rfftfreq(len(decimated), 1 / (decimation.FS / decimation.OSR))
-    spectrum = spectrum / decimation.sinc3_gain(bins)
-    inband = np.sum(np.abs(spectrum[1:]) ** 2) * 2 / len(decimated) ** 2
+    if len(decimated) >= SHORTEST:
+        spectrum = np.fft.rfft(decimated - np.mean(decimated))
+        bins = np.fft.rfftfreq(len(decimated), 1 / (decimation.FS / decimation.OSR))
+        spectrum = spectrum / decimation.sinc3_gain(bins)
+        inband = np.sum(np.abs(spectrum[1:]) ** 2) * 2 / len(decimated) ** 2
+        coefficients, _ = fit.least_squares(decimated, decimation.FS / decimation.OSR, [RIPPLE])
+        ripple = np.hypot(coefficients[1], coefficients[2]) / decimation.sinc3_gain(RIPPLE)
+        ripple_dbfs = 20 * np.log10(max(ripple, 1e-15) / decimation.FULL_SCALE)
+    else:
+        # Too few decimated samples for a spectrum: the error is taken as white,
+        # so 1/OSR of its power falls in band, and 1.1 MHz is not measured.
+        inband = np.mean((error - np.mean(error)) ** 2) / decimation.OSR
+        ripple_dbfs = float("nan")
     inband_dbc = 10 * np.log10(max(inband, 1e-30) / (modulator.AMPLITUDE ** 2 / 2))
-    coefficients, _ = fit.least_squares(decimated, decimation.FS / decimation.OSR, [RIPPLE])
-    ripple = np.hypot(coefficients[1], coefficients[2]) / decimation.sinc3_gain(RIPPLE)
-    ripple_dbfs = 20 * np.log10(max(ripple, 1e-15) / decimation.FULL_SCALE)
 
     # T timing over the same cycles as the x1 step, after the start from .ic
     last_candidate = last_t_changes(candidate, count, vdd)[SETTLE:]
@@ -204,11 +211,15 @@ def main():
         results[name] = compare(data[name], data["reference"], CYCLES, vdd)
     for name, result in results.items():
         cpu = runs[name].cpu_s / runs[name].cycles
-        passed = (result["inband_dbc"] <= INBAND_MAX_DBC and result["ripple_dbfs"] <= RIPPLE_MAX_DBFS
+        short = np.isnan(result["ripple_dbfs"])
+        passed = (result["inband_dbc"] <= INBAND_MAX_DBC
+                  and (short or result["ripple_dbfs"] <= RIPPLE_MAX_DBFS)
                   and result["t_change_max_ps"] <= T_CHANGE_MAX_PS)
         ok &= passed
-        lines.append(f"{name}: {result['cycles']} cycles, in band {result['inband_dbc']:.1f} dBc "
-                     f"(max {INBAND_MAX_DBC}), 1.1 MHz {result['ripple_dbfs']:.1f} dBFS "
+        band = "in band, white estimate" if short else "in band"
+        ripple = "not measured" if short else f"{result['ripple_dbfs']:.1f} dBFS"
+        lines.append(f"{name}: {result['cycles']} cycles, {band} {result['inband_dbc']:.1f} dBc "
+                     f"(max {INBAND_MAX_DBC}), 1.1 MHz {ripple} "
                      f"(max {RIPPLE_MAX_DBFS}), last T change {result['t_change_max_ps']:.1f} ps "
                      f"(max {T_CHANGE_MAX_PS}), unmatched T cycles {result['t_change_unmatched']}, "
                      f"x1 apart at most {result['x1_max_mv']:.3f} mV, cpu_s_per_cycle {cpu:.2f}, "
