@@ -126,6 +126,12 @@ def compare(candidate, reference, cycles, vdd):
             "t_change_unmatched": int(np.sum(one))}
 
 
+def cpu_text(run):
+    if np.isnan(run.cpu_s):
+        return "CPU not recorded (kept from an earlier run)"
+    return f"cpu_s_per_cycle {run.cpu_s / run.cycles:.2f}"
+
+
 def finished(folder, text, cycles, xtrtol):
     """An earlier run of the same deck text that ended, or None.
 
@@ -138,8 +144,8 @@ def finished(folder, text, cycles, xtrtol):
     lines = log.read_text(errors="replace")
     if "Total analysis time" not in lines or not bench.trtol_shown(lines, xtrtol):
         return None
-    seconds = float(lines.split("Total analysis time (seconds) =")[1].split()[0])
-    run = bench.Run(folder, seconds, cycles, xtrtol)
+    # ngspice's analysis time is wall time, so a kept run has no CPU figure
+    run = bench.Run(folder, float("nan"), cycles, xtrtol)
     run.problems = [f"{folder}: {line.strip()}" for line in lines.splitlines()
                     if "timestep too small" in line.lower()]
     errors = [line for line in lines.splitlines() if line.lower().startswith("error")]
@@ -198,7 +204,7 @@ def main():
     agree = np.mean(live[SETTLE:len(counts)] == counts[SETTLE:len(live)])
 
     lines = [f"corner {args.corner}, netlist {env['NETLIST']}",
-             f"recorded run cpu_s_per_cycle {run.cpu_s / run.cycles:.2f}",
+             f"recorded run {cpu_text(run)}",
              f"reference decisions equal to the recorded ones: {100 * agree:.1f}%"]
     ok = True
     results = {"convergence": compare(data["convergence"], data["reference"],
@@ -210,7 +216,6 @@ def main():
             continue
         results[name] = compare(data[name], data["reference"], CYCLES, vdd)
     for name, result in results.items():
-        cpu = runs[name].cpu_s / runs[name].cycles
         short = np.isnan(result["ripple_dbfs"])
         passed = (result["inband_dbc"] <= INBAND_MAX_DBC
                   and (short or result["ripple_dbfs"] <= RIPPLE_MAX_DBFS)
@@ -222,9 +227,9 @@ def main():
                      f"(max {INBAND_MAX_DBC}), 1.1 MHz {ripple} "
                      f"(max {RIPPLE_MAX_DBFS}), last T change {result['t_change_max_ps']:.1f} ps "
                      f"(max {T_CHANGE_MAX_PS}), unmatched T cycles {result['t_change_unmatched']}, "
-                     f"x1 apart at most {result['x1_max_mv']:.3f} mV, cpu_s_per_cycle {cpu:.2f}, "
+                     f"x1 apart at most {result['x1_max_mv']:.3f} mV, {cpu_text(runs[name])}, "
                      f"{'pass' if passed else 'FAIL'}")
-    lines.append(f"reference cpu_s_per_cycle {runs['reference'].cpu_s / runs['reference'].cycles:.2f}")
+    lines.append(f"reference {cpu_text(runs['reference'])}")
     (work / "summary.txt").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
     if not ok:
