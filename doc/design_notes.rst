@@ -208,26 +208,42 @@ its 294 cycles take about three hours, and the study was not finished here.
 A fourth candidate, the trapezoidal method at xtrtol 7 with the guard, joined the study
 at commit cd80614. The T timing is compared over the record, after the eight settling
 cycles, as the x1 step is, because the first cycles start from .ic and the convergence
-run differed there by 169 ps in cycle 0 at slow_cold. Over the first 82 cycles of the
-reference at slow_cold and 87 at fast_hot, the rms difference of x1's step from the
-reference was as follows (the 64-cycle convergence run over its first 29 and 30 cycles).
+run differed there by 169 ps in cycle 0 at slow_cold. The 64-cycle convergence run is
+too short for a spectrum (three decimated samples), so its x1 step difference is judged
+as white error, with 1/16 of its power in band, and 1.1 MHz is not measured for it.
 
-=========================================  ==================  =================
-Setting                                    slow_cold (uV rms)  fast_hot (uV rms)
-=========================================  ==================  =================
-convergence run, reltol 1e-5               31.8                2.0
-gear, trtol 1                              360.9               48.3
-gear, xtrtol 7, guard                      427.0               374.6
-trapezoidal, trtol 1, guard                22.9                10.3
-trapezoidal, xtrtol 7, guard               93.1                stopped at 88 ns
-=========================================  ==================  =================
+The study's runs started at commit be7a87a (the fourth candidate at cd80614), on the
+netlist of the CI run, and its summaries come from the study script of commit 2deddfb,
+which kept those runs. The following table gives the in-band level and the
+1.1 MHz level of the x1 step difference, and the largest difference in the last T change
+of a cycle, against the reference (bounds -76 dBc, -70 dBFS and 50 ps).
 
-The trapezoidal method at trtol 1 with the guard lies within the reference's own
-convergence, so the sign-off decks now use it. A white step error of 200 uV rms would
-already reach the in-band bound of -76 dBc. The start-up bench keeps gear at trtol 1
-without the guard, because the trapezoidal method stopped during the supply ramp (1.5).
-The last T change differed by up to 250 ps at slow_cold in cycle 30 for every candidate,
-where the reference's decision came 0.71 ns after the latch edge, a slow regeneration.
+===============================  ==============================  ==============================
+Setting                          slow_cold                       fast_hot
+===============================  ==============================  ==============================
+convergence run, reltol 1e-5     -92.8 dBc (white), 252.6 ps     -116.0 dBc (white), 2.1 ps
+gear, trtol 1                    -70.4 dBc, -87.8 dBFS, 319.5 ps stopped at 4.45 us
+gear, xtrtol 7, guard            -69.4 dBc, -87.6 dBFS, 277.1 ps -82.2 dBc, -93.6 dBFS, 142.9 ps
+trapezoidal, trtol 1, guard      -83.5 dBc, -95.0 dBFS, 251.6 ps -103.9 dBc, -116.5 dBFS, 153.2 ps
+trapezoidal, xtrtol 7, guard     -69.9 dBc, -84.9 dBFS, 435.7 ps stopped at 88 ns
+===============================  ==============================  ==============================
+
+Only the trapezoidal method at trtol 1 with the guard meets the in-band and 1.1 MHz
+bounds at both corners, so the sign-off decks now use it. The start-up bench keeps gear
+at trtol 1 without the guard, because the trapezoidal method stopped during the supply
+ramp (1.5). The reference's decisions equal the recorded ones in 96.9% (slow_cold) and
+97.2% (fast_hot) of the cycles.
+
+Every setting misses the 50 ps bound on the last T change, and so does the convergence
+run at slow_cold. The largest difference there falls in cycle 30, where the reference's
+last decision came 0.71 ns after the latch edge, and it moved by about 250 ps between
+reltol 1e-4 and 1e-5. At fast_hot the trapezoidal candidate's 153 ps falls in cycle 270,
+where the reference's decision took 0.27 ns against about 0.12 ns in other cycles. A
+comparator with almost no overdrive regenerates slowly, and its decision time then
+follows microvolts of input. The reference is therefore not converged on this figure in
+such cycles, and the bound cannot be judged there. make study exits with a failure for
+that reason, and the miss stands in the pending list. The runs kept from earlier
+invocations carry no CPU figure, because ngspice's analysis time is wall time.
 
 1.10 Latch to DAC path at slow_cold
 -----------------------------------
