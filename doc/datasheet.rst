@@ -225,9 +225,9 @@ With gear integration at trtol 1, whole-modulator runs stopped on an ngspice "ti
 too small" about once in 150 to 500 simulated cycles. A stop follows one Newton failure
 at a fast edge of the cycle, which ngspice's OSDI load retries from the failed iterate
 (design notes 1.7). The sign-off decks now carry breakpoint-only sources that keep the
-step short at those edges (the step guard) and use the trapezoidal method, which the
-time step accuracy study placed within its reference's own convergence (design notes
-1.9). The robustness run has not run at this setting yet. The outer comparator
+step short at those edges (the step guard) and use the trapezoidal method, the only
+setting that met the time step accuracy study's bounds on the integrator step (design
+notes 1.9). Its bound on the comparator timing is missed by every setting. The robustness run has not run at this setting yet. The outer comparator
 thresholds sit 5 to 11 mV outside their taps, because the tap switches open before the
 auto-zero switches (design notes 1.18). The model, the DWA bench and its flow are not
 built. Every open item stands in the project's pending list with its reason.

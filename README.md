@@ -59,8 +59,9 @@ The earlier gear setting cost 9.1 s in the earlier CI run. The main record is tw
 each ripple run is 256 cycles (294 in all). With gear at trtol 1, whole-modulator runs
 stopped on "timestep too small" about once in 150 to 500 cycles. The sign-off decks now
 run the trapezoidal method at trtol 1 with a step guard of breakpoint-only sources,
-which the accuracy study found as close to its reference as the reference's own
-convergence run (design notes 1.7, 1.9 and 1.16). All twelve whole-modulator runs of the
+the only setting of the accuracy study that met its in-band and 1.1 MHz bounds at
+slow_cold and fast_hot; the study's 50 ps bound on the T timing is missed by every
+setting (design notes 1.7, 1.9 and 1.16). All twelve whole-modulator runs of the
 CI run finished at that setting.
 The datasheet is doc/datasheet.rst.
 
