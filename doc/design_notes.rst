@@ -168,6 +168,12 @@ trtol 1 without the guard stopped at 4.45 us at fast_hot, the trapezoidal candid
 xtrtol 7 with the guard stopped at 88 ns at fast_hot, and the trapezoidal candidate at
 trtol 1 with the guard finished at both corners.
 
+The robustness run at that setting (robust.py at commit 652e1a5) ran its eight slow_cold
+and fast_hot segments of 550 cycles with 0 stops: residual -63.59, -60.93, -60.65, -61.96, -63.34, -64.83, -66.77, -62.05 dBc
+(slow_cold segments 0 to 3, then fast_hot segments 0 to 3), with no late decision or
+unit change. Segments 0 and 1 repeat the decks of the CI run and gave the same
+residuals. The four typical segments were not run, for lack of time.
+
 1.8 Bench time limit in the sign-off run
 ----------------------------------------
 
