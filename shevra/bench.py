@@ -282,6 +282,12 @@ def trtol_shown(log, xtrtol):
     return f"Override trtol to {xtrtol:g} for xspice" in log
 
 
+def log_problems(folder, log):
+    """Error and "timestep too small" lines of an ngspice log."""
+    return [f"{folder}: {line.strip()}" for line in log.splitlines()
+            if line.lower().startswith("error") or "timestep too small" in line.lower()]
+
+
 def wait(jobs, keep_going=False):
     """Wait for every process; the first failure stops the others.
 
@@ -303,8 +309,7 @@ def wait(jobs, keep_going=False):
         if process.returncode < 0 and failed:
             continue
         log = (run.folder / "run.log").read_text(errors="replace")
-        problems = [f"{run.folder}: {line.strip()}" for line in log.splitlines()
-                    if line.lower().startswith("error") or "timestep too small" in line.lower()]
+        problems = log_problems(run.folder, log)
         if process.returncode != 0 and not problems:
             problems = [f"{run.folder}: ngspice exit {process.returncode}"]
         if not problems and not trtol_shown(log, run.xtrtol):

@@ -146,10 +146,9 @@ def finished(folder, text, cycles, xtrtol):
         return None
     # ngspice's analysis time is wall time, so a kept run has no CPU figure
     run = bench.Run(folder, float("nan"), cycles, xtrtol)
-    run.problems = [f"{folder}: {line.strip()}" for line in lines.splitlines()
-                    if "timestep too small" in line.lower()]
-    errors = [line for line in lines.splitlines() if line.lower().startswith("error")]
-    if errors or (not run.problems and rawfile.read(raw)["time"][-1] < cycles * bench.PERIOD * 0.999):
+    run.problems = bench.log_problems(folder, lines)
+    stopped = all("timestep too small" in problem.lower() for problem in run.problems)
+    if not stopped or (not run.problems and rawfile.read(raw)["time"][-1] < cycles * bench.PERIOD * 0.999):
         return None
     print(f"study: {folder} kept from an earlier run of the same deck")
     return run
