@@ -491,3 +491,14 @@ netlist of the main line yet, because the accuracy study (1.9) must rerun on any
 of the analog netlist and the new edge near the CLK rise has not been through the
 robustness run. The CI run of commit 652e1a5 counted 42, 0 and 54 disagreeing
 decisions at typical, slow_cold and fast_hot.
+
+1.19 Pending row of the stretch SNDR
+------------------------------------
+
+The clean-clone CI run of commit 652e1a5 ended SIGNOFF FAIL for shevra although every
+measured row was met or pending. The sign-off command reports a stretch row that has no
+bench yet (peak SNDR at 62 dB, from the model) as a note, not a failure, and a pending
+row under which nothing fails must be removed. In the run of commit 83aacc6 the same row
+did not trip this check, while other runs of that configuration had stopped. The row
+now stands in the pending list under the project's own key (sndr-peak-stretch), so it
+stays listed until the model gives it a figure.
