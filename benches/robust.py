@@ -32,14 +32,20 @@ def main():
                         help="run a candidate setting of the accuracy study")
     parser.add_argument("--guard", action=argparse.BooleanOptionalAction, default=bench.SIGNOFF.guard)
     parser.add_argument("--method", choices=["gear", "trap"], default=bench.SIGNOFF.method)
+    parser.add_argument("--corner", action="append", choices=CORNERS,
+                        help="run only this corner (repeatable); default all three")
+    parser.add_argument("--start", action="append", type=int, choices=range(len(STARTS)),
+                        help="run only this start state (repeatable); default all four")
     args = parser.parse_args()
     steps = bench.Steps(xtrtol=args.xtrtol, guard=args.guard, method=args.method)
     work = ROOT / "build" / "robust"
     plan = []
-    for corner in CORNERS:
+    for corner in args.corner or CORNERS:
         env = bench.standalone(ROOT, corner)
         delay, slew = bench.bridge_delays(ROOT, corner)
         for index, (x1, x2) in enumerate(STARTS):
+            if args.start and index not in args.start:
+                continue
             stimulus = bench.Stimulus(cycles=modulator.CYCLES, amplitude=modulator.AMPLITUDE,
                                       frequency=modulator.TONE,
                                       start=modulator.start_state(x1, x2))
