@@ -28,6 +28,14 @@ AMPLITUDE = decimation.FULL_SCALE * 10 ** (-1 / 20)
 # Set start states of the two segments: x1 and x2 (differential volts)
 STARTS = ((0.0, 0.0), (0.08, -0.05))
 
+# In the clean-clone CI run the sign-off command ran eight benches at once and
+# queued the rest, so the sixth ripple run and the start-up runs waited about
+# an hour for a slot while five ripple runs shared the cores with the six
+# segments. The segments, the longest runs, now yield the cores to the
+# shorter runs and take them back when those end (design notes 1.8).
+# Priority moves wall time only; the CPU time of each run is measured.
+NICENESS = 10
+
 
 def start_state(x1, x2):
     return {"xdut.x1p": 0.6 + x1 / 2, "xdut.x1n": 0.6 - x1 / 2,
@@ -60,7 +68,7 @@ def main():
         stimulus = bench.Stimulus(cycles=args.cycles, amplitude=AMPLITUDE,
                                   frequency=TONE, start=start_state(x1, x2), duty=args.duty)
         text = bench.deck(env, ROOT, stimulus, delay, slew)
-        jobs.append(bench.start(work / f"segment{index}", text, args.cycles))
+        jobs.append(bench.start(work / f"segment{index}", text, args.cycles, niceness=NICENESS))
     wall = time.time()
     runs = bench.wait(jobs)
     wall = time.time() - wall

@@ -264,14 +264,16 @@ class Run:
     problems: list = field(default_factory=list)
 
 
-def start(folder, text, cycles, xtrtol=SIGNOFF.xtrtol):
+def start(folder, text, cycles, xtrtol=SIGNOFF.xtrtol, niceness=0):
+    """Start one ngspice run in its folder; niceness lowers its CPU priority."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder, xtrtol)
     (folder / "run.sp").write_text(text)
     log = open(folder / "run.log", "w")
     process = subprocess.Popen(["ngspice", "-b", "-r", "run.raw", "run.sp"],
-                               cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+                               cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                               preexec_fn=(lambda: os.nice(niceness)) if niceness else None)
     return process, Run(folder, 0.0, cycles, xtrtol)
 
 
