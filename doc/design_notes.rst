@@ -183,6 +183,25 @@ slow_cold and fast_hot segments had left their partner segments running to the e
 segment that fails now stops the other segment of its record at once, and the
 modulator bench allows 110 minutes.
 
+The CI run of commit 61cf949 failed after 6743 s, with shevra's spec check failed. Only
+the last lines of its output could be read here (the verdict and notes), so the failing
+item is not known. Its decks equal those of the clean-clone run of commit 652e1a5, which
+ran on this machine with the same arithmetic, finished every run and failed only on the
+stale stretch row that 61cf949 had already moved. A stop is therefore unlikely. The
+likeliest cause is a bench time-out: in that clean-clone run the modulator bench took 101
+to 104 minutes against its 110-minute limit, and the spec check as a whole 114 minutes,
+so a machine a few percent slower ends the modulator bench at its limit. This is not
+shown, because the report of that run is not kept.
+
+The schedule explains most of the wall time. In the clean-clone run of 652e1a5 the sign-off
+command started eight benches at once (the three modulator records, each two segments,
+and five of the six ripple runs) and queued the rest. The five ripple runs then shared
+the eight cores with the six segments for 58 minutes, and only then did the sixth ripple
+run and the three start-up runs start; the sixth ripple run ended 113 minutes in, after
+the modulator records. The modulator bench now starts its segments at niceness 10, so the
+five ripple runs and whatever the sign-off command starts next take the cores first, and
+the segments take the free cores when those end. The CPU time of each run is unchanged.
+
 1.9 Time step accuracy study
 ----------------------------
 
@@ -250,6 +269,33 @@ follows microvolts of input. The reference is therefore not converged on this fi
 such cycles, and the bound cannot be judged there. make study exits with a failure for
 that reason, and the miss stands in the pending list. The runs kept from earlier
 invocations carry no CPU figure, because ngspice's analysis time is wall time.
+
+Four cheaper candidates then joined the study's candidate list, all with the
+trapezoidal method at trtol 1. They ran on the netlist of commit 61cf949 against the
+kept reference, at most eight ngspice processes on eight cores. The CPU figures are
+from the runs' rusage.
+
+===============================  ==============================  ==============================
+Setting                          slow_cold                       fast_hot
+===============================  ==============================  ==============================
+reltol 5e-3, guard               -81.8 dBc, -91.0 dBFS, 517.3 ps -98.4 dBc, -107.5 dBFS, 67.2 ps
+                                 7.56 s a cycle                  7.65 s a cycle
+reltol 1e-2, guard               -78.9 dBc, -88.3 dBFS, 316.1 ps stopped at 1.988 us
+                                 6.73 s a cycle
+reltol 3e-3, no guard            stopped at 5.813 us             stopped at 5.150 us
+reltol 1e-2, no guard            stopped at 2.039 us             stopped at 188 ns
+===============================  ==============================  ==============================
+
+Without the guard the trapezoidal method stops at both corners even at reltol 3e-3,
+within 233 and 206 cycles, where the guarded sign-off setting has finished every run
+so far; the guard is what keeps these runs going, not the method. reltol 1e-2 stops with
+the guard too. reltol 5e-3 with the guard meets both in-band and 1.1 MHz bounds at both
+corners, with about 11% fewer accepted points a cycle than the sign-off setting (about
+230 against 260). Its 7.56 and 7.65 s a cycle are no lower than the 7.6 to 7.9 s of
+the sign-off setting in the CI run (eleven processes on eight cores there), so no saving
+was shown, and a looser reltol moved toward the stops of reltol 1e-2. The sign-off
+setting therefore stays at reltol 3e-3, where the stop record of the CI and robustness
+runs stands.
 
 1.10 Latch to DAC path at slow_cold
 -----------------------------------
@@ -421,6 +467,29 @@ the machine with the study's runs. The sign-off command runs the modulator's two
 segments as one job, so eleven processes run at once and the sixth ripple run starts only
 when the first ones end. Nearly all of CI's 120 minutes is therefore taken, and the cost
 per cycle must come down (2.5 s is the aim) before any more simulation joins it.
+
+Where the CPU goes. A 40-cycle typical deck at the sign-off setting, run alone under
+``perf record``, spent 59.7% of its samples in the kit's psp103.osdi (51.7% in its
+eval function), 17.6% in libm (pow, log and exp, called from it), 19.3% in ngspice itself
+(matrix load and KLU) and 0.9% in r3_cmc.osdi; the DWA co-simulation and the XSPICE
+bridges took under 0.1%. A 16-cycle deck with ``.options acct`` took 4862 time points
+(533 of them rejected) and 16651 Newton iterations, 3.4 a point, at 9.4 ms an iteration,
+so each of the 644 transistors costs about 14.6 us an iteration. The comparators hold
+329 of the 644 (47 each), the clock generator 78 and the two OTAs 61.
+
+The 2.5 s aim therefore allows about 270 Newton iterations a cycle with this netlist.
+The runs that finish take about 260 accepted points a cycle, of which the step guard
+forces about 100, and without the guard the trapezoidal runs took about 150 points a
+cycle and stopped (1.9). At the measured 3.4 iterations a point that is about 880
+iterations a cycle, which gives the measured 7 to 8 s. The aim needs either about a
+third of the iterations, which no setting tried so far reached without stops, or about
+a third of the transistors. The attempts recorded so far: the print interval, KLU and
+reltol 3e-3 (58 s to about 6 s, 1.4); xtrtol 7 (about 3 s, but stops and misses the
+study's bounds, 1.7 and 1.9); the trapezoidal method against gear (about 35% less,
+1.16 above); reltol 5e-3 and 1e-2 and the unguarded trapezoidal method (no saving shown,
+or stops, 1.9). The cost row stays listed as unmet at 7.7 s. The largest lever left is
+the comparator, at 47 transistors against the plan's 30 or so, which is half of every
+Newton iteration.
 
 1.17 Crossed corners
 --------------------

@@ -30,7 +30,11 @@ CONVERGENCE = bench.Steps(reltol=1e-5, guard=True)
 CANDIDATES = {"trtol1_reltol3e-3": bench.Steps(),
               "xtrtol7_reltol3e-3_guard": bench.Steps(xtrtol=7, guard=True),
               "trap_trtol1_reltol3e-3_guard": bench.Steps(guard=True, method="trap"),
-              "trap_xtrtol7_reltol3e-3_guard": bench.Steps(xtrtol=7, guard=True, method="trap")}
+              "trap_xtrtol7_reltol3e-3_guard": bench.Steps(xtrtol=7, guard=True, method="trap"),
+              "trap_trtol1_reltol5e-3_guard": bench.Steps(reltol=5e-3, guard=True, method="trap"),
+              "trap_trtol1_reltol1e-2_guard": bench.Steps(reltol=1e-2, guard=True, method="trap"),
+              "trap_trtol1_reltol3e-3": bench.Steps(method="trap"),
+              "trap_trtol1_reltol1e-2": bench.Steps(reltol=1e-2, method="trap")}
 
 # The recorded run only supplies the decisions, so it takes the fastest setting.
 SOURCE = bench.Steps(xtrtol=7, guard=True)
