@@ -69,8 +69,8 @@ with gmin raised from 1e-12 to 1e-10 S. The whole-modulator benches now set gmin
 1e-10 S. Across an off switch that leaks 100 pA at 1 V, which moves a 100 fF plate by
 12 uV in a 12 ns phase.
 
-1.7 Timestep failures in long whole-modulator runs (open)
----------------------------------------------------------
+1.7 Timestep failures in long whole-modulator runs
+--------------------------------------------------
 
 With gear integration and gmin at 1e-10 S, whole-modulator runs still stop on "timestep
 too small" at about one point in 250 to 600 simulated cycles. The two stops of the
@@ -173,6 +173,20 @@ and fast_hot segments of 550 cycles with 0 stops: residual -63.59, -60.93, -60.6
 (slow_cold segments 0 to 3, then fast_hot segments 0 to 3), with no late decision or
 unit change. Segments 0 and 1 repeat the decks of the CI run and gave the same
 residuals. The four typical segments were not run, for lack of time.
+
+Its typical segments 2 and 3 ran later, alone (robust.py --corner typical --start 2
+--start 3 at commit 88ff882, same decks): both finished, residual -64.96 and -64.94 dBc,
+no late decision or unit change, 8.8 s of CPU a cycle on a machine shared with up to
+seven other runs. Typical segments 0 and 1 are the decks of the CI run's typical record,
+which finished there (-62.26 and -64.28 dBc); the segments 0 and 1 of the other corners
+gave the CI's residuals to the hundredth, so the typical pair was not run again. The
+robustness run at the sign-off setting thus has 12 segments of 550 cycles across the
+three corners and four start states, among them the two earlier stops (fast_hot segment 0
+and slow_cold segment 1), with 0 stops. With the six ripple runs of the CI run and the
+study's two runs of the setting, no run at the sign-off setting has stopped. Without the
+guard the trapezoidal method stopped at both corners of the study (1.9), so the guard is
+the remedy, and the cause stays as found above: a Newton failure at a long step into a
+fast edge, which the OSDI load cannot recover from.
 
 1.8 Bench time limit in the sign-off run
 ----------------------------------------
