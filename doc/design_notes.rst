@@ -325,6 +325,13 @@ shortening its delay resistor from 152 to 89 um, to latch + 3.03 ns at slow_cold
 is high (late_unit_changes), which must be zero, and prints x1 and x2 movement over the
 last ns of phase 2.
 
+At 45% CLK duty, where phase 2 is shortest, make duty45 (the modulator bench at
+slow_cold, commit 339db30) gave a residual of -63.18 dBc (segments -63.42 and -62.95),
+no late decision or unit change, and x1 and x2 movement over the last ns of phase 2 of
+0.42 and 1.45 mV, against -62.06 dBc and 0.68 and 2.27 mV at 50% duty in the CI run of
+commit 652e1a5. The two records part at their first differing decision, so the movement
+figures compare only roughly; neither run shows a settling penalty at 45% duty.
+
 1.11 Residual without droop correction
 --------------------------------------
 
@@ -523,6 +530,13 @@ ss, 1.08 V, -20 C, bcs passives  comparator decision 1.31 ns,       listed, not 
                                  threshold history 1.37 mV
 ff, 1.32 V, 85 C, wcs passives   preamplifier gain 14.6             listed, not mended
 ===============================  ================================  =====================
+
+At ss, 1.08 V, 85 C the whole modulator (make tran CORNER=ss VDD=1.08 TEMP=85, worst-case
+passives and the slow Liberty's bridge delays, commit 339db30) gave a residual of
+-60.75 dBc (segments -65.56 and -58.52) against the -40 dBc that holds at every corner,
+with x1 peaking at 0.238 V, under the 0.31 V where the OTA's gain halves there, and no
+late decision or unit change. The 0.34 dB of OTA gain under the plan's 45 dB therefore
+costs nothing that the residual shows, and the OTAs are left as they are.
 
 The start-up bench settled in 0.106 to 0.107 us at all five. The clock generator, the
 switch (THD -89.2 to -114.0 dB, bootstrap forward bias 38 to 73 mV) and the OTA UGF and
