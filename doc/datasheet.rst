@@ -227,7 +227,12 @@ at a fast edge of the cycle, which ngspice's OSDI load retries from the failed i
 (design notes 1.7). The sign-off decks now carry breakpoint-only sources that keep the
 step short at those edges (the step guard) and use the trapezoidal method, the only
 setting that met the time step accuracy study's bounds on the integrator step (design
-notes 1.9). Its bound on the comparator timing is missed by every setting. The robustness run has not run at this setting yet. The outer comparator
+notes 1.9). Its bound on the comparator timing is missed by every setting. At this
+setting the robustness run's 12 segments of 550 cycles and every other whole-modulator
+run made so far finished; without the guard the same method stopped at both corners of
+the study. A whole-modulator cycle costs about 7.7 s of CPU, against a 2.5 s aim, because
+each of the 644 transistors costs about 15 us of PSP103 evaluation per Newton iteration
+(design notes 1.16). The outer comparator
 thresholds sit 5 to 11 mV outside their taps, because the tap switches open before the
 auto-zero switches (design notes 1.18). The model, the DWA bench and its flow are not
 built. Every open item stands in the project's pending list with its reason.

@@ -37,6 +37,9 @@ project's own key. "Earlier CI run" is the clean-clone run at commit 83aacc6.
 | x1 and x2 movement over the last ns of phase 2 | | 0.07 and 0.02 mV (typical), 0.68 and 2.27 mV (slow_cold), 0.53 and 0.02 mV (fast_hot) | CI run, schematic |
 | Comparator decisions that disagree with the summing node by over a fifth of a step | | 42, 0 and 54 of about 7600 (typical, slow_cold, fast_hot) | CI run, schematic |
 | Ripple spur, 10 mVpp at 1.1 MHz on VDDA | at most -55 dBFS | -62.59 and -72.62 (typical), -61.98 and -73.55 (slow_cold), -78.77 and -65.02 (fast_hot) | CI run, schematic with mismatch |
+| Whole-modulator runs at 45% CLK duty, slow_cold | at most -40 dBc | -63.18 dBc, no late decision or unit change, x1 and x2 movement 0.42 and 1.45 mV | make duty45 at commit 339db30, schematic |
+| Whole modulator at ss, 1.08 V, 85 C (crossed corner) | at most -40 dBc | -60.75 dBc, x1 peak 0.238 V | make tran CORNER=ss VDD=1.08 TEMP=85 at commit 339db30, schematic |
+| Robustness run, 12 segments of 550 cycles at the sign-off setting | every run finishes | 0 stops; residual -66.77 to -60.65 dBc | make robust (slow_cold and fast_hot at commit 652e1a5, typical 2 and 3 at 88ff882), typical 0 and 1 as the CI run's record |
 | Start-up settling after 90% supply | at most 2 us | 0.106, 0.107, 0.106 us (typical, slow_cold, fast_hot) | CI run, schematic |
 | OTA1 UGF, 3 corners x 3 temperatures | at least 200 MHz | 316.9 to 523.0 MHz | earlier CI run of signoff/ota1.toml, extracted |
 | OTA1 phase margin | at least 60 deg | 70.5 deg worst | signoff sim of the ota1 bench, extracted |
