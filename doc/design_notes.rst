@@ -512,6 +512,22 @@ or stops, 1.9). The cost row stays listed as unmet at 7.7 s. The largest lever l
 the comparator, at 47 transistors against the plan's 30 or so, which is half of every
 Newton iteration.
 
+A leaner comparator was tried on the branch comparator-lean (on top of the phase fix of
+1.18), keeping every figure of the comparator, comparator_loop and quantizer benches at
+the three corners (signoff sim, one bench and corner at a time). An SR latch of two
+cross-coupled inverters with weak PMOS, flipped by two NMOS pull-downs, replaces the NOR
+pair and saves 2 transistors, with the decision 0.02 to 0.04 ns slower and the threshold
+history no higher. The larger cuts failed: a NAND latch straight on the StrongARM outputs
+(41 transistors) raised the history to 0.30 mV at typical and 0.37 mV at fast_hot,
+because the load on san and sap then depends on the stored decision; resistors in place
+of the output-level sinks (39 and 40) dropped the StrongARM input level to 0.65 V at
+slow_cold and the decision to 0.93 ns, or the fast_hot stage gain from 7.4 to 5.8; and
+removing the StrongARM's internal resets moved the t3 offset by 0.08 mV. With this
+structure about 44 transistors is the floor (four transmission gates, two auto-zeroed
+stages of eight, the StrongARM and the latch), so the comparator can take off about 2% of
+the cost, not the two thirds the aim needs. The branch is not merged; it needs the study
+and the robustness run with the phase fix.
+
 1.17 Crossed corners
 --------------------
 
