@@ -216,6 +216,25 @@ the modulator records. The modulator bench now starts its segments at niceness 1
 five ripple runs and whatever the sign-off command starts next take the cores first, and
 the segments take the free cores when those end. The CPU time of each run is unchanged.
 
+A clean-clone run of .ci/run at commit ddbf8ab (empty HOME, with that priority) was
+stopped by hand 66 minutes into the shevra configuration, with the modulator records at
+cycle 152 of 550. Its ripple runs had ended and gave the spurs of the run of 652e1a5
+to the hundredth (-62.59, -72.62, -61.98, -73.55 and -78.77 dBFS; the sixth was still
+running), but at 9.2 to 9.6 s of CPU a cycle against 7.6 to 7.9 s there, on the same
+decks. At that cost the whole work of the configuration, about 5450 whole-modulator
+cycles, needs about 105 minutes of all eight cores, so no order of the runs would have
+ended the modulator bench inside its limit. The machine was slower only for that
+while: right after the stop, the 40-cycle typical deck took 398 s of CPU alone (392 s
+in the morning under perf), 380 to 386 s each as one of eleven copies at equal priority
+on the eight cores, and 345 to 371 s as one of eleven copies with six of them at niceness
+10. Neither sharing the cores nor the niceness raises the CPU of a run; the speed of the
+machine itself varies by a fifth between hours. With the CPU of the 652e1a5 run, the
+order above should end the modulator records at about 96 minutes and the ripple runs at
+about 80, which is an estimate from the runs' CPU, not a measurement. The modulator bench
+now allows 115 minutes, since it is the last to end; CI stops the whole run at 120. The
+margin is therefore about a fifth at the machine's better speed and none at its worse,
+and only a lower cost per cycle (1.16) gives CI a margin that holds.
+
 1.9 Time step accuracy study
 ----------------------------
 
