@@ -25,7 +25,11 @@ comes from the schematic or the extracted layout. "CI run" is the clean-clone ru
 .ci/run at commit 652e1a5 (empty HOME, 115 minutes). It passed ota1 and
 integrator1_array and ended SIGNOFF FAIL for shevra only because the pending list still
 held the unmeasured peak SNDR stretch row, which the next commit moved under the
-project's own key. "Earlier CI run" is the clean-clone run at commit 83aacc6.
+project's own key. "Earlier CI run" is the clean-clone run at commit 83aacc6. A later
+clean-clone run at commit ddbf8ab passed pytest, ota1 and integrator1_array and was
+stopped 66 minutes into shevra, because the machine ran a fifth slower then and the
+modulator records could not end inside their limit (design notes 1.8); its ripple runs
+gave the same spurs as the CI run.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
@@ -65,7 +69,14 @@ run the trapezoidal method at trtol 1 with a step guard of breakpoint-only sourc
 the only setting of the accuracy study that met its in-band and 1.1 MHz bounds at
 slow_cold and fast_hot; the study's 50 ps bound on the T timing is missed by every
 setting (design notes 1.7, 1.9 and 1.16). All twelve whole-modulator runs of the
-CI run finished at that setting.
+CI run and the twelve segments of the robustness run finished at that setting; without
+the guard the same method stopped at both corners of the study. The PSP103 evaluation
+takes 77% of the CPU, about 15 us per transistor per Newton iteration, so the 2.5 s aim
+needs about a third of the iterations or of the transistors (design notes 1.16). The
+whole CI needs about 90 to 105 minutes of all eight cores, depending on the machine's
+speed at the time, against its 120-minute limit and the 40-minute aim; the modulator
+segments run at lower priority so that the shorter runs, which the sign-off command
+queues behind them, finish first (design notes 1.8).
 The datasheet is doc/datasheet.rst.
 
 ## Use
