@@ -73,7 +73,7 @@ CI run and the twelve segments of the robustness run finished at that setting; w
 the guard the same method stopped at both corners of the study. The PSP103 evaluation
 takes 77% of the CPU, about 15 us per transistor per Newton iteration, so the 2.5 s aim
 needs about a third of the iterations or of the transistors (design notes 1.16). The
-whole CI needs about 90 to 105 minutes of all eight cores, depending on the machine's
+whole CI needs about 90 to 110 minutes of all eight cores, depending on the machine's
 speed at the time, against its 120-minute limit and the 40-minute aim; the modulator
 segments run at lower priority so that the shorter runs, which the sign-off command
 queues behind them, finish first (design notes 1.8).
