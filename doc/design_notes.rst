@@ -604,9 +604,10 @@ mode at 0.72 V. With the input and tap switches on a copy of phi2r delayed by 10
 and 500 ps, the t3 offset fell to 1.63, 1.38 and 0.50 mV. The fix is a delayed phase for
 the input and tap switches from the clock generator, so that the gate side opens first.
 
-The fix is built on the branch comparator-phase: phi2rd and phi2rdb follow phi2r with
-0.50, 0.64 and 0.41 ns on its falling edge (typical, slow_cold, fast_hot) and 0.11 to
-0.24 ns on its rising edge, for 9 more transistors in the clock generator. The following
+The fix is built on the branch comparator-phase-rebased, on top of commit 4e19cf2:
+phi2rd and phi2rdb follow phi2r with 0.50, 0.64 and 0.41 ns on its falling edge
+(typical, slow_cold, fast_hot) and 0.11 to 0.24 ns on its rising edge, for 9 more
+transistors in the clock generator. The following
 table gives the comparator bench (signoff sim) before and after.
 
 ==================  ==================  ==================  ==================
