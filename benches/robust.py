@@ -68,11 +68,10 @@ def main():
         process, run, corner, index, env = running.pop(pid)
         run.cpu_s = usage.ru_utime + usage.ru_stime
         process.returncode = os.waitstatus_to_exitcode(status)
-        log = (run.folder / "run.log").read_text(errors="replace")
-        stopped = [line.strip() for line in log.splitlines() if "timestep too small" in line.lower()]
+        problems = bench.run_problems(run, process.returncode)
         line = f"{corner} segment{index}: "
-        if stopped or process.returncode != 0 or not bench.trtol_shown(log, run.xtrtol):
-            line += "STOPPED " + (stopped[0] if stopped else f"exit {process.returncode}")
+        if problems:
+            line += "STOPPED " + problems[0]
             results.append((False, run.cpu_s, run.cycles, line))
         else:
             record = bench.analyse(run, float(env["VDD"]), modulator.SETTLE)

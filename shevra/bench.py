@@ -290,6 +290,17 @@ def log_problems(folder, log):
             if line.lower().startswith("error") or "timestep too small" in line.lower()]
 
 
+def run_problems(run, returncode):
+    """What voids a finished run: log errors and stops, an exit code, a missing trtol."""
+    log = (run.folder / "run.log").read_text(errors="replace")
+    problems = log_problems(run.folder, log)
+    if returncode != 0 and not problems:
+        problems = [f"{run.folder}: ngspice exit {returncode}"]
+    if not problems and not trtol_shown(log, run.xtrtol):
+        problems = [f"{run.folder}: log does not show trtol {run.xtrtol or 1}"]
+    return problems
+
+
 def wait(jobs, keep_going=False):
     """Wait for every process; the first failure stops the others.
 
@@ -310,12 +321,7 @@ def wait(jobs, keep_going=False):
         runs.append(run)
         if process.returncode < 0 and failed:
             continue
-        log = (run.folder / "run.log").read_text(errors="replace")
-        problems = log_problems(run.folder, log)
-        if process.returncode != 0 and not problems:
-            problems = [f"{run.folder}: ngspice exit {process.returncode}"]
-        if not problems and not trtol_shown(log, run.xtrtol):
-            problems = [f"{run.folder}: log does not show trtol {run.xtrtol or 1}"]
+        problems = run_problems(run, process.returncode)
         if problems and keep_going:
             run.problems = problems
         elif problems:
