@@ -28,13 +28,13 @@ AMPLITUDE = decimation.FULL_SCALE * 10 ** (-1 / 20)
 # Set start states of the two segments: x1 and x2 (differential volts)
 STARTS = ((0.0, 0.0), (0.08, -0.05))
 
-# In the clean-clone CI run the sign-off command ran eight benches at once and
-# queued the rest, so the sixth ripple run and the start-up runs waited about
-# an hour for a slot while five ripple runs shared the cores with the six
-# segments. The segments, the longest runs, now yield the cores to the
-# shorter runs and take them back when those end (design notes 1.8).
-# Priority moves wall time only; the CPU time of each run is measured.
-NICENESS = 10
+# The sign-off command runs eight benches at once and queues the rest, so
+# the six segments share the cores with the ripple and start-up runs. At
+# niceness 5 the segments take about four fifths of a core each while the
+# ripple runs hold full cores, and every bench ends close to the total CPU
+# over eight cores (benches/schedule.py, design notes 1.8). Priority moves
+# wall time only; the CPU time of each run is measured.
+NICENESS = 5
 
 
 def start_state(x1, x2):

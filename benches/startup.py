@@ -18,6 +18,9 @@ CYCLES = 128                                 # 3.2 us
 BAND_V = 0.01                                # settled within 10 mV of the final value
 TAIL = 10                                    # final value: mean of the last cycles
 
+# Queued behind the ripple runs, and the last to need a core
+NICENESS = 10
+
 
 def settle_time(t, value, band, tail_start):
     final = np.mean(value[t >= tail_start])
@@ -37,7 +40,7 @@ def main():
     stimulus = bench.Stimulus(cycles=CYCLES, amplitude=0.0, frequency=1e5, ramp=RAMP,
                               saves=("xdut.gatep", "vinp", "xdut.phi1d"))
     text = bench.deck(env, ROOT, stimulus, delay, slew, steps=bench.RAMP)
-    job = bench.start(work / "startup", text, CYCLES, bench.RAMP.xtrtol)
+    job = bench.start(work / "startup", text, CYCLES, bench.RAMP.xtrtol, niceness=NICENESS)
     run, = bench.wait([job])
     data = rawfile.read(run.folder / "run.raw")
     t = data["time"]

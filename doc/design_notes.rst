@@ -235,6 +235,25 @@ now allows 115 minutes, since it is the last to end; CI stops the whole run at 1
 margin is therefore about a fifth at the machine's better speed and none at its worse,
 and only a lower cost per cycle (1.16) gives CI a margin that holds.
 
+The CI run of commit b95bd50 failed after 6979 s, again with shevra's spec check failed
+and again with only the verdict and notes readable. 6979 s is the modulator bench's
+115-minute limit plus about a minute for pytest and the two drawn configurations, so a
+time-out of the modulator bench is again the likeliest cause. The clean-clone run of the
+same commit had projected about 104 minutes for that bench, so CI ran at least a tenth
+slower than that run.
+
+A fluid model of the sign-off run (benches/schedule.py: eight cores shared by CFS weight,
+eight bench slots filled in the configuration's order) shows where the wall time goes.
+Six ripple runs and three start-up runs must pass through the five slots that the three
+modulator jobs leave, so with the segments at niceness 10 the ripple runs end early, the
+segments starve, and at the end six segments run alone on eight cores. The model gives
+the modulator bench 95.9 minutes at 7.7 s of CPU a cycle with the segments at niceness
+10 and the start-up runs at 0, and 89.5 minutes with the segments at niceness 5 and the
+start-up runs at 10, against 88.4 minutes for the whole CPU over eight cores (112.1
+against 104.6 minutes at 9.0 s a cycle). The benches now run at those priorities, and
+the start-up bench, which waits behind the ripple runs at low priority, allows 80
+minutes. These are predictions of the model, not measurements.
+
 1.9 Time step accuracy study
 ----------------------------
 
