@@ -566,6 +566,18 @@ stages of eight, the StrongARM and the latch), so the comparator can take off ab
 the cost, not the two thirds the aim needs. The branch is not merged; it needs the study
 and the robustness run with the phase fix.
 
+Two more levers were measured on 60-cycle typical decks of commit b95bd50, run two at a
+time on a quiet machine, with ``.options acct``. The deck took 62763 Newton iterations
+over 16276 accepted and 2135 rejected points, about 271 accepted points in every cycle
+from the first one on, so the early cycles take no more points than the later ones. A
+start from the state at the end of a settled 40-cycle run (every node voltage as .ic,
+x1 and x2 as set) took 63022 iterations, so the start state does not move the cost.
+With itl4 raised to 20 and to 40 the iteration and point counts were identical to the
+last digit, so no point is rejected for a Newton failure and every rejection is one of
+truncation error. The same deck took 360 s and 429 s of CPU in two runs of identical
+work, so CPU times of single runs compare only to about a fifth, while iteration counts
+are exact.
+
 1.17 Crossed corners
 --------------------
 
