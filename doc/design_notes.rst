@@ -550,8 +550,7 @@ or stops, 1.9). The cost row stays listed as unmet at 7.7 s. The largest lever l
 the comparator, at 47 transistors against the plan's 30 or so, which is half of every
 Newton iteration.
 
-A leaner comparator was tried on the branch comparator-lean (on top of the phase fix of
-1.18), keeping every figure of the comparator, comparator_loop and quantizer benches at
+A leaner comparator was tried on a side branch (on top of the phase fix of 1.18), keeping every figure of the comparator, comparator_loop and quantizer benches at
 the three corners (signoff sim, one bench and corner at a time). An SR latch of two
 cross-coupled inverters with weak PMOS, flipped by two NMOS pull-downs, replaces the NOR
 pair and saves 2 transistors, with the decision 0.02 to 0.04 ns slower and the threshold
@@ -563,8 +562,9 @@ slow_cold and the decision to 0.93 ns, or the fast_hot stage gain from 7.4 to 5.
 removing the StrongARM's internal resets moved the t3 offset by 0.08 mV. With this
 structure about 44 transistors is the floor (four transmission gates, two auto-zeroed
 stages of eight, the StrongARM and the latch), so the comparator can take off about 2% of
-the cost, not the two thirds the aim needs. The branch is not merged; it needs the study
-and the robustness run with the phase fix.
+the cost, not the two thirds the aim needs. The side branch was not merged, because it
+needs the study and the robustness run with the phase fix, and it is not kept in the
+repository. Only the SR latch change is worth rebuilding.
 
 Two more levers were measured on 60-cycle typical decks of commit b95bd50, run two at a
 time on a quiet machine, with ``.options acct``. The deck took 62763 Newton iterations
@@ -635,7 +635,8 @@ mode at 0.72 V. With the input and tap switches on a copy of phi2r delayed by 10
 and 500 ps, the t3 offset fell to 1.63, 1.38 and 0.50 mV. The fix is a delayed phase for
 the input and tap switches from the clock generator, so that the gate side opens first.
 
-The fix is built on the branch comparator-phase-rebased, on top of commit 4e19cf2:
+The fix was built on a side branch on top of commit 4e19cf2, which is not kept in the
+repository, so it must be rebuilt from this description:
 phi2rd and phi2rdb follow phi2r with 0.50, 0.64 and 0.41 ns on its falling edge
 (typical, slow_cold, fast_hot) and 0.11 to 0.24 ns on its rising edge, for 9 more
 transistors in the clock generator. The following
