@@ -74,9 +74,12 @@ the guard the same method stopped at both corners of the study. The PSP103 evalu
 takes 77% of the CPU, about 15 us per transistor per Newton iteration, so the 2.5 s aim
 needs about a third of the iterations or of the transistors (design notes 1.16). The
 whole CI needs about 90 to 110 minutes of all eight cores, depending on the machine's
-speed at the time, against its 120-minute limit and the 40-minute aim; the modulator
-segments run at lower priority so that the shorter runs, which the sign-off command
-queues behind them, finish first (design notes 1.8).
+speed at the time, against its 120-minute limit and the 40-minute aim. The CI runs of
+commits 61cf949 and b95bd50 failed, most likely on the modulator bench's time limit. The
+benches now run at the priorities that a fluid model of the sign-off run's eight slots
+(benches/schedule.py) gives the shortest end for: 89.5 minutes for the modulator bench
+at 7.7 s of CPU a cycle, against 95.9 minutes with the earlier priorities, a prediction
+and not a measurement (design notes 1.8).
 The datasheet is doc/datasheet.rst.
 
 ## Use
