@@ -56,6 +56,8 @@ gave the same spurs as the CI run.
 | Bootstrapped switch THD, 1 Vpp differential (stretch) | at most -80 dB | -106.7, -91.8, -116.9 dB, and -86.7 dB at slow_cold with the drawn array | switch bench from the held charge, schematic and extracted |
 | CMFB step settling, both integrators | | 6 to 8 cycles to 1%, under 1% overshoot | cmfb1 and cmfb2 benches, schematic |
 | DRC and LVS of ota1 and integrator1_array | 0 errors, match | 0, match (sign-off and Magic DRC) | signoff run of both drawn configurations, clean clone |
+| DWA bench, failed checks over 30455 cycles (all 128 words at all 8 pointers) | 0 | 0 | signoff sim signoff/shevra.toml dwa --corner typical, Verilator, RTL |
+| DWA outputs unknown after reset from unknown inputs and registers | 0 | 0 | signoff sim signoff/shevra.toml dwa --corner typical, Icarus, RTL |
 | Peak SNDR (model) | at least 60 dB | model not built yet | |
 | Model agreement | within 3 dB | model not built yet | |
 
@@ -106,8 +108,8 @@ Longer runs are make targets whose results are recorded in the design notes:
     make crossed     # block benches at the crossed corners
 
 Tools used as installed on the machine: ngspice 45 with the kit's OSDI models, Verilator,
-Yosys with read_slang, OpenSTA, Magic, netgen, KLayout and the ihp-sg13g2 kit under
-PDK_ROOT. Python packages are listed in requirements.txt.
+Icarus Verilog 13, Yosys with read_slang, OpenSTA, Magic, netgen, KLayout and the
+ihp-sg13g2 kit under PDK_ROOT. Python packages are listed in requirements.txt.
 
 ## Layout of the repository
 
