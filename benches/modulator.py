@@ -81,6 +81,7 @@ def main():
             raise bench.BenchError(f"only {len(samples)} decimated samples")
 
     residuals = [fit.residual_dbc(s, TONE) for s in segments]
+    offsets = [fit.least_squares(s, decimation.FS / decimation.OSR, [TONE])[0][0] for s in segments]
     pooled = 10 * np.log10(np.mean([10 ** (r / 10) for r in residuals]))
 
     paths = [env["NETLIST"]] + [ROOT / "cells" / f"{p}.sp" for p in bench.PARENTS]
@@ -90,6 +91,10 @@ def main():
     for index, value in enumerate(residuals):
         print(f"segment{index}_residual_dbc = {value:.2f}")
     print(f"vdda_mw = {np.mean([r.vdda_mw for r in records]):.4f}")
+    print(f"vddd_mw = {np.mean([r.vddd_mw for r in records]):.4f}")
+    for name in records[0].reference_ua:
+        print(f"{name}_ua = {np.mean([r.reference_ua[name] for r in records]):.2f}")
+    print(f"offset_mv = {1e3 * np.mean(offsets):.3f}")
     print(f"devices = {devices}")
     print(f"cpu_s_per_cycle = {sum(r.cpu_s for r in runs) / sum(r.cycles for r in runs):.3f}")
     print(f"wall_s = {wall:.0f}")

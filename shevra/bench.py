@@ -189,7 +189,7 @@ def deck(env, root, stimulus, delay, slew, cosim=None, steps=SIGNOFF):
     saves = " ".join(
         ["v(clk)", "v(phi2d)", "v(xdut.phi2r)", "v(xdut.phi2)", "v(xdut.phi2v)", "v(xdut.latch)",
          "v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.x2p)", "v(xdut.x2n)",
-         "v(xdut.sump)", "v(xdut.sumn)", "i(vvdda)"]
+         "v(xdut.sump)", "v(xdut.sumn)", "i(vvdda)", "i(vvddd)", "i(vrefp)", "i(vrefn)", "i(vvcm)"]
         + [f"v(xdut.xquant.{tap})" for tap in ("r3p", "r2p", "r1p", "r0", "r1n", "r2n", "r3n")]
         + [f"v({b})" for b in BITS] + [f"v({t})" for t in THERMOMETER]
         + [f"v({u})" for u in UNITS]
@@ -339,6 +339,8 @@ def wait(jobs, keep_going=False):
 class Record:
     codes: np.ndarray                 # one code a cycle, captured on falling CLK
     vdda_mw: float
+    vddd_mw: float
+    reference_ua: dict                # mean current delivered by each reference pin
     late_decisions: int
     late_units: int
     x1_peak_v: float
@@ -357,11 +359,17 @@ def analyse(run, vdd, settle_cycles):
     _, codes = decimation.capture(t, data["v(clk)"], [data[f"v({b})"] for b in BITS], vddd)
     settle = settle_cycles * PERIOD
 
-    # power over the converting part only
+    # power and reference currents over the converting part only
     keep = t >= settle
-    current = -data["i(vvdda)"][keep]
-    mean_current = np.trapezoid(current, t[keep]) / (t[keep][-1] - t[keep][0])
-    vdda_mw = mean_current * vdd * 1e3
+
+    def delivered(source):
+        current = -data[f"i({source})"][keep]
+        return np.trapezoid(current, t[keep]) / (t[keep][-1] - t[keep][0])
+
+    vdda_mw = delivered("vvdda") * vdd * 1e3
+    vddd_mw = delivered("vvddd") * vddd * 1e3
+    references = {name: delivered(source) * 1e6
+                  for name, source in (("vrefp", "vrefp"), ("vrefn", "vrefn"), ("vcm", "vvcm"))}
 
     # T bits must hold from phi2r rising, POS/NEG from phi2v rising, to the
     # end of phase 2
@@ -379,7 +387,7 @@ def analyse(run, vdd, settle_cycles):
     movement = [1e3 * np.max(np.abs(np.interp(ends, t, x) - np.interp(ends - SETTLE_WINDOW, t, x)))
                 for x in (x1, x2)]
 
-    return Record(codes[settle_cycles:], vdda_mw, late, late_units,
+    return Record(codes[settle_cycles:], vdda_mw, vddd_mw, references, late, late_units,
                   float(np.max(np.abs(x1[keep]))), float(np.max(np.abs(x2[keep]))),
                   movement[0], movement[1], disagreements(data, vdd, settle))
 
