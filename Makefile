@@ -23,7 +23,7 @@ LIB_ff_low_hot            := $(LIB_typical)
 LIB_ff_hot_slow_passives  := $(LIB_typical)
 CORNERS       := typical slow_cold fast_hot
 
-.PHONY: all cosim core tran duty45 study robust crossed sigma quantizer test signoff clean
+.PHONY: all cosim flow core tran duty45 study robust crossed sigma quantizer test signoff clean
 
 all: cosim
 
@@ -49,6 +49,12 @@ $(BUILD)/cosim/dwa_synth.v: rtl/dwa.sv
 $(BUILD)/cosim/delay_%.txt: $(BUILD)/cosim/dwa_synth.v flow/bridge_delays.tcl
 	LIBERTY=$(LIB_$*) NETLIST=$< OUT=$@ sta -no_init -no_splash -exit flow/bridge_delays.tcl > $(BUILD)/cosim/sta_$*.log 2>&1
 	test -s $@
+
+# ------------------------------------------------------------------------------
+# DWA logic through the stock OpenROAD flow, slow and fast corners
+# ------------------------------------------------------------------------------
+flow:
+	bash flow/dwa_flow.sh
 
 # ------------------------------------------------------------------------------
 # First integrator layout: OTA1 and its array, Magic DRC

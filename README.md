@@ -56,6 +56,9 @@ gave the same spurs as the CI run.
 | Bootstrapped switch THD, 1 Vpp differential (stretch) | at most -80 dB | -106.7, -91.8, -116.9 dB, and -86.7 dB at slow_cold with the drawn array | switch bench from the held charge, schematic and extracted |
 | CMFB step settling, both integrators | | 6 to 8 cycles to 1%, under 1% overshoot | cmfb1 and cmfb2 benches, schematic |
 | DRC and LVS of ota1 and integrator1_array | 0 errors, match | 0, match (sign-off and Magic DRC) | signoff run of both drawn configurations, clean clone |
+| DWA logic setup slack, routed, slow and fast Liberty, 5% derate | at least 0 ns | 0.215 ns (T to POS at slow, against the 1.5 ns bound) | signoff sim signoff/shevra.toml flow --corner typical (stock OpenROAD flow) |
+| DWA logic hold slack, same run | at least 0 ns | 0.259 ns (pointer register at fast) | signoff sim signoff/shevra.toml flow --corner typical (stock OpenROAD flow) |
+| DWA logic detailed-route violations, same run | 0 | 0 | signoff sim signoff/shevra.toml flow --corner typical (stock OpenROAD flow) |
 | Peak SNDR (model) | at least 60 dB | model not built yet | |
 | Model agreement | within 3 dB | model not built yet | |
 
@@ -104,10 +107,12 @@ Longer runs are make targets whose results are recorded in the design notes:
     make robust      # twelve 550-cycle segments across the corners, stops counted
     make duty45      # the modulator at 45% CLK duty, slow_cold
     make crossed     # block benches at the crossed corners
+    make flow        # the DWA logic through the stock OpenROAD flow, about 2.5 minutes
 
 Tools used as installed on the machine: ngspice 45 with the kit's OSDI models, Verilator,
-Yosys with read_slang, OpenSTA, Magic, netgen, KLayout and the ihp-sg13g2 kit under
-PDK_ROOT. Python packages are listed in requirements.txt.
+Yosys with read_slang, OpenSTA, OpenROAD with the stock OpenROAD-flow-scripts under
+FLOW_HOME, Magic, netgen, KLayout and the ihp-sg13g2 kit under PDK_ROOT. Python packages
+are listed in requirements.txt.
 
 ## Layout of the repository
 
@@ -117,7 +122,7 @@ PDK_ROOT. Python packages are listed in requirements.txt.
 | rtl/ | dwa.sv and its d_cosim wrapper |
 | benches/ | ngspice decks and the scripts of the whole-modulator benches |
 | shevra/ | measurement code: raw reader, capture, sinc3, sine fit, ripple fit |
-| flow/ | logic delays for the bridges |
+| flow/ | logic delays for the bridges, and the stock OpenROAD flow of the DWA logic (dwa_flow.sh with its design configuration in dwa/) |
 | signoff/ | shevra.toml, the locked limits, pending |
 | tests/ | pytest, tests/cases (own inputs), tests/faults (planted faults) |
 | doc/ | datasheet, design review, design notes |
