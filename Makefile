@@ -23,7 +23,7 @@ LIB_ff_low_hot            := $(LIB_typical)
 LIB_ff_hot_slow_passives  := $(LIB_typical)
 CORNERS       := typical slow_cold fast_hot
 
-.PHONY: all cosim dwa dwa-bench core tran duty45 study robust crossed sigma quantizer test signoff clean
+.PHONY: all cosim dwa dwa-bench flow core tran duty45 study robust crossed sigma quantizer test signoff clean
 
 all: cosim
 
@@ -51,14 +51,17 @@ $(BUILD)/cosim/delay_%.txt: $(BUILD)/cosim/dwa_synth.v flow/bridge_delays.tcl
 	test -s $@
 
 # ------------------------------------------------------------------------------
-# DWA logic: self-checking bench, reset test and flow
+# DWA logic: self-checking bench, reset test and stock flow
 # ------------------------------------------------------------------------------
-# The stock flow joins dwa as a second prerequisite beside dwa-bench.
-dwa: dwa-bench
+dwa: dwa-bench flow
 
 # Verilator bench and Icarus reset test, both rebuilt from rtl/dwa.sv
 dwa-bench:
 	$(PYTHON) benches/dwa/run.py
+
+# stock OpenROAD flow, slow and fast corners
+flow:
+	bash flow/dwa_flow.sh
 
 # ------------------------------------------------------------------------------
 # First integrator layout: OTA1 and its array, Magic DRC
