@@ -184,7 +184,9 @@ four cases below. They join the findings above.
      - POS is the rotation of {0, T} and NEG the rotation of {0, ~T}, so for all 128
        words they never overlap, one unit (the one before the pointer) is zero and the
        level is 2 x (ones in T) - 7. T to POS/NEG is 0.92 ns at the slow Liberty.
-     - pending with the DWA bench, which drives all 128 words.
+     - dwa bench (failures 0 over all 128 words at all 8 pointers, with a planted
+       pointer slip caught) and the flow bench (T to POS/NEG within 1.5 ns at the
+       slow corner with 5% derate, 0.215 ns of slack).
    * - 20
      - A stage with its load from VDDA gains at most (gm/I)(VDDA - Vout), under 10 at
        the 0.8 V level, and rhigh loses 15% at bcs and 2300 ppm/K, so the two
