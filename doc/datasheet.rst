@@ -207,7 +207,16 @@ Switch THD, 1 Vpp differential (stretch)     <= -80 dB        -93.3 dB worst (sc
                                                               -86.7 dB at slow_cold with
                                                               the drawn array
 Bootstrap junction forward bias              <= 200 mV        71 mV worst
+DWA bench, failed checks (all 128 words)     0                0 (RTL, Verilator)
+DWA outputs unknown after reset              0                0 (RTL, Icarus)
+DWA setup slack, slow and fast, 5% derate    >= 0 ns          0.215 ns (routed)
+DWA hold slack, slow and fast, 5% derate     >= 0 ns          0.259 ns (routed)
+DWA detailed-route violations                0                0
 ===========================================  ===============  ==========================
+
+The DWA figures come from signoff sim of the dwa and flow benches at commit 934efbf.
+The flow bench runs the kit's stock OpenROAD flow on sg13g2_stdcell with the slow and
+fast Liberty, and its worst setup path is T to POS, 1.29 ns against the 1.5 ns bound.
 
 The output spectrum of the first circuit's whole run is shown below. The tone sits at -1 dBFS and
 the quantization noise rises at 40 dB a decade above the band edge (dashed).
@@ -234,5 +243,7 @@ the study. A whole-modulator cycle costs about 7.7 s of CPU, against a 2.5 s aim
 each of the 644 transistors costs about 15 us of PSP103 evaluation per Newton iteration
 (design notes 1.16). The outer comparator
 thresholds sit 5 to 11 mV outside their taps, because the tap switches open before the
-auto-zero switches (design notes 1.18). The model, the DWA bench and its flow are not
-built. Every open item stands in the project's pending list with its reason.
+auto-zero switches (design notes 1.18). The model is not built, and the whole-modulator
+runs still take their bridge delays from a quick synthesis rather than from the routed
+netlist of the flow bench. Every open item stands in the project's pending list with its
+reason.
