@@ -124,6 +124,12 @@ ota2        fast_hot   391 to 492   72.0        45.5 to 47.9
 The DC gain misses its 45 dB design target at ss and 85 C (44.7 dB at 1.08 V), a case
 between the locked corners.
 
+OTA1's open-loop response on the extracted layout at typical and 27 C is shown below
+(signoff run of signoff/ota1.toml at commit 4334f69, replotted by doc/plot_ota1.py): UGF
+409 MHz and phase margin 72.5 deg, as the bench printed.
+
+.. image:: ota1_open_loop.png
+
 The comparator figures below come from the comparator bench (three comparators on the
 real ladder) and the comparator loop bench, each run with signoff sim at each corner. The
 threshold sigma comes from make sigma, 30 fixed-seed mismatch samples of the comparator
