@@ -23,7 +23,7 @@ LIB_ff_low_hot            := $(LIB_typical)
 LIB_ff_hot_slow_passives  := $(LIB_typical)
 CORNERS       := typical slow_cold fast_hot
 
-.PHONY: all cosim dwa dwa-bench core tran duty45 study robust crossed sigma quantizer test signoff clean
+.PHONY: all cosim dwa dwa-bench core tran duty45 study robust crossed sigma quantizer model test signoff clean
 
 all: cosim
 
@@ -94,6 +94,23 @@ study: cosim $(BUILD)/study/replay_cosim.so
 	$(PYTHON) benches/study/study.py --corner fast_hot & fast=$$!; \
 	wait $$slow; first=$$?; wait $$fast; second=$$?; \
 	test $$first -eq 0 -a $$second -eq 0
+
+# ------------------------------------------------------------------------------
+# Real-number model, typical parameters, noise on and off
+# ------------------------------------------------------------------------------
+MODEL_SOURCES := model/random.sv rtl/dwa.sv model/sampler.sv model/integrator.sv \
+                 model/summer.sv model/quantizer.sv model/dac.sv model/shevra_model.sv
+MODEL_PARAMETERS ?= model/typical.args
+
+$(BUILD)/model/obj/Vshevra_model: $(MODEL_SOURCES)
+	rm -rf $(BUILD)/model/obj && mkdir -p $(BUILD)/model/obj
+	verilator --binary -j 2 --timing --timescale 1ns/1ps -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL \
+	  --top-module shevra_model -Mdir $(BUILD)/model/obj $(MODEL_SOURCES) > $(BUILD)/model/verilator.log 2>&1 \
+	  || { tail -30 $(BUILD)/model/verilator.log; exit 1; }
+
+model: $(BUILD)/model/obj/Vshevra_model
+	$(PYTHON) -m shevra.model --parameters $(MODEL_PARAMETERS) --binary $< --folder $(BUILD)/model --noise on
+	$(PYTHON) -m shevra.model --parameters $(MODEL_PARAMETERS) --binary $< --folder $(BUILD)/model --noise off
 
 # ------------------------------------------------------------------------------
 # Whole modulator and tests

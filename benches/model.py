@@ -1,0 +1,351 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# model.py  Block characterisation and real-number model run
+# ==============================================================================
+
+import argparse
+import math
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from shevra import bench, model                                    # noqa: E402
+
+BOLTZMANN = 1.380649e-23
+FREQUENCY = 1e6                     # capacitance measurement, one AC point
+RECORD_SEED = 1                     # noise seed of the model run, per sample below
+
+# Feedback factors of the integrating phase, from the loads of the OTA decks
+# (Ci, Cs, Cg, wiring and input-pair gate as cap_cmim areas in um2)
+BETA_AREAS = {
+    "ota1": (8 * 64, 8 * 64 + 2.5 ** 2 + 4.4 ** 2 + 6 ** 2),
+    "ota2": (2 * 64, 2 * 64 + 4.4 ** 2 + 3.3 ** 2),
+}
+
+
+class CharacterisationError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+def simulate(folder, name, title, body, env):
+    """One single-threaded ngspice run; returns its log."""
+    path = Path(folder) / name
+    path.mkdir(parents=True, exist_ok=True)
+    bench.spiceinit(path, None)
+    text = "\n".join([title, f".include {env['HEADER']}", f".include {env['NETLIST']}", body, ""])
+    (path / "run.sp").write_text(text.replace(".include cells/", f".include {ROOT}/cells/"))
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=path, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (path / "run.log").write_text(log)
+    problems = [line for line in log.splitlines()
+                if line.lower().startswith("error") or "timestep too small" in line.lower()
+                or "failed" in line.lower()]
+    if result.returncode != 0 or problems:
+        raise CharacterisationError(f"{name}: ngspice exit {result.returncode}: {problems[:5]}")
+    return log
+
+
+def figure(log, name, source):
+    """The last 'name = number' of a log; a missing or garbled one fails."""
+    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", log, re.MULTILINE)
+    if not found:
+        raise CharacterisationError(f"{source}: no {name}")
+    try:
+        value = float(found[-1])
+    except ValueError:
+        raise CharacterisationError(f"{source}: {name} is {found[-1]}") from None
+    if not math.isfinite(value):
+        raise CharacterisationError(f"{source}: {name} is {value}")
+    return value
+
+
+def deck_body(path):
+    """A block deck without its title, analyses and end."""
+    lines = Path(path).read_text().splitlines()[1:]
+    return "\n".join(lines[:lines.index(".control")])
+
+
+# ------------------------------------------------------------------------------
+# OTAs: DC gain and the phase-2 noise estimate
+# ------------------------------------------------------------------------------
+OTA_CONTROL = """
+.options sparse
+.control
+op
+ac dec 20 1k 20g
+let gain = (v(outp) - v(outn))/(v(inp) - v(inn))
+let gain_mag = db(gain)
+let freq_mhz = real(frequency)/1e6
+meas ac gain_db find gain_mag at=1k
+meas ac ugf_mhz find freq_mhz when gain_mag=0
+let gain_re = real(gain)
+let gain_im = imag(gain)
+wrdata gain.txt gain_re gain_im
+echo gain_db = $&gain_db
+echo ugf_mhz = $&ugf_mhz
+noise v(outp,outn) vac dec 20 1k 20g
+setplot noise1
+wrdata noise.txt inoise_spectrum
+.endc
+.end
+"""
+
+
+def columns(path, count):
+    """Frequency and count data columns of a wrdata file."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * count or len(data) < 10:
+        raise CharacterisationError(f"{path}: {data.shape} columns")
+    return data[:, 0], [data[:, 2 * i + 1] for i in range(count)]
+
+
+def ota(folder, name, env):
+    """DC gain, and the OTA noise sampled on the integrator output in phase 2.
+
+    The closed-loop output noise is the input-referred density from .noise
+    through A / (1 + beta A) with the open-loop gain of the same deck,
+    integrated over frequency. This is an estimate: ngspice has no periodic
+    noise analysis.
+    """
+    log = simulate(folder, name, f"{name} gain and noise for the model",
+                   deck_body(ROOT / "benches" / f"{name}.sp") + OTA_CONTROL, env)
+    gain_db = figure(log, "gain_db", name)
+    frequency, (real, imaginary) = columns(Path(folder) / name / "gain.txt", 2)
+    noise_frequency, (density,) = columns(Path(folder) / name / "noise.txt", 1)
+    if noise_frequency[0] < frequency[0] or noise_frequency[-1] > frequency[-1] * 1.01:
+        raise CharacterisationError(f"{name}: the noise sweep leaves the AC sweep")
+
+    # ngspice steps the two sweeps slightly apart, so the gain is interpolated
+    feedback, total = BETA_AREAS[name]
+    beta = feedback / total
+    gain = real + 1j * imaginary
+    closed = np.interp(np.log(noise_frequency), np.log(frequency), np.abs(gain / (1 + beta * gain)) ** 2)
+    variance = np.trapezoid(density ** 2 * closed, noise_frequency)
+    if not np.isfinite(variance) or variance <= 0:
+        raise CharacterisationError(f"{name}: noise integral {variance}")
+    return gain_db, variance
+
+
+# ------------------------------------------------------------------------------
+# Sampling phase noise of both arrays
+# ------------------------------------------------------------------------------
+SAMPLING = """
+vdda  vdda 0 {vdd}
+vddd  vddd 0 {vddd}
+vssa  vssa 0 0
+vssd  vssd 0 0
+vrp   vrefps 0 0.933
+rrp   vrefps vrefp 20
+crp   vrefp 0 50p
+vrn   vrefns 0 0.267
+rrn   vrefns vrefn 20
+crn   vrefn 0 50p
+vcm   vcms 0 0.6
+rcm   vcms vcm 20
+ccm   vcm 0 50p
+
+* input through 100 ohm a side, gates at the bootstrapped level
+vvinp vinps 0 dc 0.6 ac 1
+rvinp vinps vinp 100
+vvinn vinns 0 0.6
+rvinn vinns vinn 100
+vgate gate 0 {0.6 + vdd}
+
+* phase 1 held: top plates to VCMI, bottom plates on their inputs
+vphi1  phi1  0 {vdd}
+vphi1d phi1d 0 {vdd}
+vphi1db phi1db 0 0
+vphi2  phi2  0 0
+vphi2b phi2b 0 {vdd}
+vphi2v phi2v 0 0
+vphi2vb phi2vb 0 {vdd}
+vunits units 0 0
+
+* OTA nodes held at their settled levels; they carry no phase-1 charge
+va1p a1p 0 0.24
+va1n a1n 0 0.24
+vo1p o1p 0 0.6
+vo1n o1n 0 0.6
+va2p a2p 0 0.24
+va2n a2n 0 0.24
+vo2p o2p 0 0.6
+vo2n o2n 0 0.6
+
+xa vinp vinn gate gate a1p a1n o1p o1n o2p o2n vrefp vrefn vrefn vcm
++ units units units units units units units units units units units units units units units units
++ phi1 phi1d phi1db phi2 phi2v phi2vb vdda vssa vddd vssd integrator1_array
+xb o1p o1n a2p a2n o2p o2n vrefn vcm phi1 phi1d phi1db phi2 phi2b vdda vssa integrator2_array
+
+* Charge held on the top plates when phi1 falls, as volts across one side's
+* capacitors: the mean over the units for the DAC array
+bq1 q1 0 v = (v(xa.xu0.bp) + v(xa.xu1.bp) + v(xa.xu2.bp) + v(xa.xu3.bp)
++ + v(xa.xu4.bp) + v(xa.xu5.bp) + v(xa.xu6.bp) + v(xa.xu7.bp)
++ - v(xa.xu0.bn) - v(xa.xu1.bn) - v(xa.xu2.bn) - v(xa.xu3.bn)
++ - v(xa.xu4.bn) - v(xa.xu5.bn) - v(xa.xu6.bn) - v(xa.xu7.bn))/8
++ - v(xa.topp) + v(xa.topn)
+bq2 q2 0 v = v(xb.bp) - v(xb.bn) - v(xb.topp) + v(xb.topn)
+
+.options sparse
+.control
+op
+noise v(q1) vvinp dec 10 1k 1t
+setplot noise2
+let n1 = onoise_total
+noise v(q2) vvinp dec 10 1k 1t
+setplot noise4
+let n2 = onoise_total
+echo sampled1_v = $&noise2.n1
+echo sampled2_v = $&noise4.n2
+.endc
+.end
+"""
+
+
+def sampling(folder, env):
+    log = simulate(folder, "sampling", "Sampling-phase noise of both integrators", SAMPLING, env)
+    return figure(log, "sampled1_v", "sampling") ** 2, figure(log, "sampled2_v", "sampling") ** 2
+
+
+# ------------------------------------------------------------------------------
+# Capacitors of the sample
+# ------------------------------------------------------------------------------
+# Every capacitor of the loop as in cells/, one device each, so that every
+# one takes its own mismatch draw in a mismatch sample.
+CAPACITORS = (
+    [(f"unit{i}{side}", 8.0, 8.0) for i in range(8) for side in "pn"]
+    + [(f"ci1_{i}{side}", 8.0, 8.0) for i in range(8) for side in "pn"]
+    + [(f"cs2_{i}{side}", 8.0, 8.0) for i in range(2) for side in "pn"]
+    + [(f"ci2_{i}{side}", 8.0, 8.0) for i in range(2) for side in "pn"]
+    + [(f"cg{side}", 2.56, 2.56) for side in "pn"]
+    + [(f"cff0{side}", 8.0, 8.0) for side in "pn"]
+    + [(f"cff1{side}", 11.31, 11.31) for side in "pn"]
+    + [(f"cff2{side}", 8.0, 8.0) for side in "pn"]
+)
+
+
+def capacitors(folder, env):
+    lines = []
+    for name, width, length in CAPACITORS:
+        lines += [f"v{name} n{name} 0 dc 0 ac 1", f"x{name} n{name} 0 cap_cmim w={width}u l={length}u"]
+    lines += [".control", f"ac lin 1 {FREQUENCY} {FREQUENCY}"]
+    for name, _, _ in CAPACITORS:
+        lines += [f"let c_{name} = mag(i(v{name}))/(2*pi*{FREQUENCY})",
+                  f"echo c_{name} = $&c_{name}"]
+    lines += [".endc", ".end"]
+    log = simulate(folder, "capacitors", "Loop capacitors of the sample", "\n".join(lines), env)
+    return {name: figure(log, f"c_{name}", "capacitors") for name, _, _ in CAPACITORS}
+
+
+def pair(values, stem, count=None):
+    """Differential capacitance of a P/N pair: the mean of the two sides."""
+    if count is None:
+        return (values[f"{stem}p"] + values[f"{stem}n"]) / 2
+    return sum(pair(values, f"{stem}_{i}") for i in range(count))
+
+
+# ------------------------------------------------------------------------------
+# Thresholds and summer gain
+# ------------------------------------------------------------------------------
+def thresholds(folder, env):
+    text = (ROOT / "benches" / "thresholds.sp").read_text().splitlines()
+    log = simulate(folder, "thresholds", text[0], "\n".join(text[1:]), env)
+    if figure(log, "unbracketed", "thresholds") != 0:
+        raise CharacterisationError("thresholds: a bisection did not bracket its threshold")
+    values = [figure(log, f"threshold{i}_mv", "thresholds") for i in range(7)]
+    return values, figure(log, "summer_gain", "thresholds")
+
+
+# ------------------------------------------------------------------------------
+# Parameters and the model run
+# ------------------------------------------------------------------------------
+def characterise(folder, env):
+    temperature = float(env["TEMP"]) + 273.15
+    gain1_db, ota1_variance = ota(folder, "ota1", env)
+    gain2_db, ota2_variance = ota(folder, "ota2", env)
+    sampled1, sampled2 = sampling(folder, env)
+    caps = capacitors(folder, env)
+    levels, summer_gain = thresholds(folder, env)
+
+    units = [pair(caps, f"unit{i}") for i in range(8)]
+    ci1 = pair(caps, "ci1", 8)
+    cs2 = pair(caps, "cs2", 2)
+    ci2 = pair(caps, "ci2", 2)
+    cs1 = sum(units)
+
+    # Phase 2: the OTA noise on the output, referred to the input by Cs/Ci,
+    # and the reference and top-plate switches taken as kT/C of each side,
+    # the same as in phase 1 (no .noise of a switch into a virtual ground).
+    phase2_switches1 = 2 * BOLTZMANN * temperature / cs1
+    phase2_switches2 = 2 * BOLTZMANN * temperature / cs2
+    noise1 = sampled1 + phase2_switches1 + ota1_variance * (ci1 / cs1) ** 2
+    noise2 = sampled2 + phase2_switches2 + ota2_variance * (ci2 / cs2) ** 2
+
+    parameters = {f"unit{i}": f"{units[i]:.6e}" for i in range(8)}
+    parameters.update({
+        "gain1_db": f"{gain1_db:.3f}", "gain2_db": f"{gain2_db:.3f}",
+        "ci1": f"{ci1:.6e}", "cs2": f"{cs2:.6e}", "ci2": f"{ci2:.6e}",
+        "cg": f"{pair(caps, 'cg'):.6e}",
+        "cff0": f"{pair(caps, 'cff0'):.6e}", "cff1": f"{pair(caps, 'cff1'):.6e}",
+        "cff2": f"{pair(caps, 'cff2'):.6e}", "unit": f"{pair(caps, 'cff1') / 2:.6e}",
+        "summer_gain": f"{summer_gain:.5f}",
+        "noise1_uv": f"{math.sqrt(noise1) * 1e6:.2f}", "noise2_uv": f"{math.sqrt(noise2) * 1e6:.2f}",
+    })
+    parameters.update({f"threshold{i}_mv": f"{levels[i]:.4f}" for i in range(7)})
+    figures = {
+        "gain1_db": gain1_db, "gain2_db": gain2_db,
+        "noise1_uv": math.sqrt(noise1) * 1e6, "noise2_uv": math.sqrt(noise2) * 1e6,
+        "summer_gain": summer_gain,
+        "dac_spread_pct": (max(units) - min(units)) / np.mean(units) * 100,
+    }
+    figures.update({f"threshold{i}_mv": levels[i] for i in range(7)})
+    return parameters, figures
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", help="run outside signoff at this corner, nominal devices")
+    parser.add_argument("--write", help="also write the parameters to this file")
+    args = parser.parse_args()
+
+    env = bench.standalone(ROOT, args.corner) if args.corner else bench.environment()
+    folder = Path(env["DIR"]) / "model"
+    folder.mkdir(parents=True, exist_ok=True)
+    seed = int(__import__("os").environ.get("SIGNOFF_SEED", "0") or 0)
+
+    parameters, figures = characterise(folder, env)
+    model.write_parameters(folder / "parameters.args", parameters,
+                           [f"Model parameters at {env['CORNER']}, seed {seed}, from benches/model.py"])
+    if args.write:
+        model.write_parameters(args.write, parameters, [
+            f"Generated by benches/model.py --corner {args.corner}: nominal devices, schematic.",
+            "Noise figures are estimates from .noise."])
+
+    binary = model.build(folder / "obj")
+    codes = model.run(binary, parameters, folder / "codes.txt", noise=True, seed=RECORD_SEED + seed)
+    sndr = model.sndr_db(codes)
+    quiet = model.sndr_db(model.run(binary, parameters, folder / "codes_quiet.txt", noise=False))
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    print(f"sndr_noise_off_db = {quiet:.2f}")
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"sndr_db = {sndr:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (CharacterisationError, model.ModelError, bench.BenchError, OSError, ValueError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        sys.exit(1)
