@@ -16,7 +16,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from shevra import bench, model                                    # noqa: E402
+from shevra import bench, model, rawfile                           # noqa: E402
+import switch_thd                                                  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 FREQUENCY = 1e6                     # capacitance measurement, one AC point
@@ -122,17 +123,9 @@ def ota(folder, name, env):
     gain_db = figure(log, "gain_db", name)
     frequency, (real, imaginary) = columns(Path(folder) / name / "gain.txt", 2)
     noise_frequency, (density,) = columns(Path(folder) / name / "noise.txt", 1)
-    if noise_frequency[0] < frequency[0] or noise_frequency[-1] > frequency[-1] * 1.01:
-        raise CharacterisationError(f"{name}: the noise sweep leaves the AC sweep")
-
-    # ngspice steps the two sweeps slightly apart, so the gain is interpolated
     feedback, total = BETA_AREAS[name]
-    beta = feedback / total
-    gain = real + 1j * imaginary
-    closed = np.interp(np.log(noise_frequency), np.log(frequency), np.abs(gain / (1 + beta * gain)) ** 2)
-    variance = np.trapezoid(density ** 2 * closed, noise_frequency)
-    if not np.isfinite(variance) or variance <= 0:
-        raise CharacterisationError(f"{name}: noise integral {variance}")
+    variance = model.closed_loop_variance(frequency, real + 1j * imaginary, noise_frequency,
+                                          density, feedback / total)
     return gain_db, variance
 
 
@@ -266,6 +259,40 @@ def thresholds(folder, env):
 
 
 # ------------------------------------------------------------------------------
+# Input sampling distortion
+# ------------------------------------------------------------------------------
+# The switch deck, shortened to 4 warm-up cycles and one period of a full-scale
+# tone at 1.25 MHz, the top of the band, where the tracking error is largest.
+SWITCH_CYCLES = 32
+SWITCH_WARMUP = 4
+SWITCH_CHANGES = {
+    ".param fin    = 0.9375e6": f".param fin    = {40e6 / SWITCH_CYCLES:g}",
+    ".param ncycle = 138": f".param ncycle = {SWITCH_WARMUP + SWITCH_CYCLES + 1}",
+    "from=200.5n to=3400.5n": "from=200.5n to=1000.5n",
+    "$inputdir/switch_samples.txt": "switch_samples.txt",
+}
+
+
+def distortion(folder, env):
+    """Second- and third-order coefficients of the held input, 1/V and 1/V^2."""
+    text = (ROOT / "benches" / "switch.sp").read_text()
+    for old, new in SWITCH_CHANGES.items():
+        if old not in text:
+            raise CharacterisationError(f"switch deck: no '{old}' to shorten")
+        text = text.replace(old, new)
+    lines = text.splitlines()
+    simulate(folder, "switch", lines[0], "\n".join(lines[1:]), env)
+    time, phi1, charge_p, charge_n = rawfile.read_wrdata(Path(folder) / "switch" / "switch_samples.txt", 3)
+    samples = switch_thd.read_times(time, phi1)
+    if len(samples) < SWITCH_WARMUP + SWITCH_CYCLES:
+        raise CharacterisationError(f"switch: {len(samples)} phi1 edges")
+    samples = samples[SWITCH_WARMUP:SWITCH_WARMUP + SWITCH_CYCLES]
+    held = np.interp(samples, time, charge_p) - np.interp(samples, time, charge_n)
+
+    return model.harmonic_coefficients(held, 2 * 0.25)
+
+
+# ------------------------------------------------------------------------------
 # Parameters and the model run
 # ------------------------------------------------------------------------------
 def characterise(folder, env):
@@ -275,6 +302,7 @@ def characterise(folder, env):
     sampled1, sampled2 = sampling(folder, env)
     caps = capacitors(folder, env)
     levels, summer_gain = thresholds(folder, env)
+    hd2, hd3, distortion_db = distortion(folder, env)
 
     units = [pair(caps, f"unit{i}") for i in range(8)]
     ci1 = pair(caps, "ci1", 8)
@@ -297,14 +325,14 @@ def characterise(folder, env):
         "cg": f"{pair(caps, 'cg'):.6e}",
         "cff0": f"{pair(caps, 'cff0'):.6e}", "cff1": f"{pair(caps, 'cff1'):.6e}",
         "cff2": f"{pair(caps, 'cff2'):.6e}", "unit": f"{pair(caps, 'cff1') / 2:.6e}",
-        "summer_gain": f"{summer_gain:.5f}",
+        "summer_gain": f"{summer_gain:.5f}", "hd2": f"{hd2:.4e}", "hd3": f"{hd3:.4e}",
         "noise1_uv": f"{math.sqrt(noise1) * 1e6:.2f}", "noise2_uv": f"{math.sqrt(noise2) * 1e6:.2f}",
     })
     parameters.update({f"threshold{i}_mv": f"{levels[i]:.4f}" for i in range(7)})
     figures = {
         "gain1_db": gain1_db, "gain2_db": gain2_db,
         "noise1_uv": math.sqrt(noise1) * 1e6, "noise2_uv": math.sqrt(noise2) * 1e6,
-        "summer_gain": summer_gain,
+        "summer_gain": summer_gain, "sampling_distortion_db": distortion_db,
         "dac_spread_pct": (max(units) - min(units)) / np.mean(units) * 100,
     }
     figures.update({f"threshold{i}_mv": levels[i] for i in range(7)})
@@ -346,6 +374,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (CharacterisationError, model.ModelError, bench.BenchError, OSError, ValueError) as error:
+    except (CharacterisationError, model.ModelError, bench.BenchError, rawfile.RawError,
+            OSError, ValueError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -22,10 +22,10 @@ Seven effective quantizer thresholds for the model
 * ------------------------------------------------------------------------------
 * Two warm-up cycles, one bisection block per comparator (t0 first), four
 * cycles at +/-1 mV. A block alternates a history cycle with a measurement
-* cycle, six measurements each. The history alternates between +hist and
+* cycle, five measurements each. The history alternates between +hist and
 * -hist, so a threshold is the mean over both histories.
 .param nwarm   = 2
-.param nmeas   = 6
+.param nmeas   = 5
 .param nblock  = 7
 .param gx      = 0.45
 .param hist    = 0.2
@@ -164,8 +164,8 @@ bgl   0 vbn i = qglitch/200p*(v(gr) - v(gf))
 .options method=gear
 
 .control
-save v(vdda) v(sump) v(sumn) v(t6) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
-let ncycles = 2 + 2*6*7 + 4
+save v(vdda) v(xdiff) v(sump) v(sumn) v(t6) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
+let ncycles = 2 + 2*5*7 + 4
 let period = 25e-9
 let start = 10e-9
 let tstop = start + ncycles*period
@@ -177,14 +177,16 @@ let vhalf = m_vdd/2
 
 * Summing node before the latch edge, decision 1.45 ns after it
 let dv = vector(ncycles)
+let dx = vector(ncycles)
 let dec = vector(ncycles)
 let k = 0
 while k < ncycles
   let tl = start + k*period + 12.9e-9
   let tb = tl - 0.05e-9
   let tc = tl + 1.45e-9
-  let blk = floor((k - 2)/12)
+  let blk = floor((k - 2)/10)
   meas tran m_dv find vsum at=$&tb
+  meas tran m_dx find v(xdiff) at=$&tb
   if blk = 0
     meas tran m_out find v(t0) at=$&tc
   end
@@ -207,6 +209,7 @@ while k < ncycles
     meas tran m_out find v(t4) at=$&tc
   end
   let dv[k] = m_dv
+  let dx[k] = m_dx
   let dec[k] = m_out > vhalf
   let k = k + 1
 end
@@ -220,8 +223,8 @@ while b < 7
   let lo = -1
   let hi = 1
   let j = 0
-  while j < 6
-    let k = 2 + 12*b + 2*j + 1
+  while j < 5
+    let k = 2 + 10*b + 2*j + 1
     if dec[k] > 0.5
       if dv[k] < hi
         let hi = dv[k]
@@ -240,8 +243,26 @@ while b < 7
   let b = b + 1
 end
 
+* Summer gain per unit: slope of the summing node against x1 over every
+* measurement cycle, by least squares, halved for the two units of Cff1
+let nfit = 7*5
+let fx = vector(nfit)
+let fy = vector(nfit)
+let j = 0
+while j < nfit
+  let k = 2 + 2*j + 1
+  let fx[j] = dx[k]
+  let fy[j] = dv[k]
+  let j = j + 1
+end
+let sxy = mean(fx*fy) - mean(fx)*mean(fy)
+let sxx = mean(fx*fx) - mean(fx)*mean(fx)
+let summer_gain = sxy/sxx/2
 let kd = ncycles - 4
-let summer_gain = (dv[kd] - dv[kd+1])/(2e-3/gx)/2
+let gain_check = (dv[kd] - dv[kd+1])/(2e-3/gx)/2
+let x_check = dx[kd] - dx[kd+1]
+echo gain_check = $&gain_check
+echo x_check = $&x_check
 let t0_mv = thr[0]
 let t1_mv = thr[1]
 let t2_mv = thr[2]

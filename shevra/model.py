@@ -81,6 +81,48 @@ def sndr_db(codes, cycles=CYCLES):
     return fit.sndr_db(decimation.level(codes), tone(cycles))
 
 
+def harmonic_coefficients(held, amplitude):
+    """a2 (1/V) and a3 (1/V^2) of y = a1 x + a2 x^2 + a3 x^3, x = A cos(wt).
+
+    held is one whole period of the output, first harmonic in bin 1. The
+    harmonics are Y2 = a2 A^2 / 2 and Y3 = a3 A^3 / 4, in the phase of Y1^2
+    and Y1^3, so both signs are kept.
+    """
+    held = np.asarray(held, dtype=float)
+    if held.ndim != 1 or len(held) < 8 or not np.all(np.isfinite(held)):
+        raise ModelError("need one period of at least 8 finite samples")
+    spectrum = np.fft.rfft(held) * 2 / len(held)
+    first, second, third = spectrum[1], spectrum[2], spectrum[3]
+    if abs(first) == 0:
+        raise ModelError("no fundamental")
+    linear = abs(first) / amplitude
+    hd2 = 2 * (second / first ** 2).real * linear
+    hd3 = 4 * (third / first ** 3).real * linear ** 2
+    distortion_db = 20 * np.log10(max(np.hypot(abs(second), abs(third)), 1e-300) / abs(first))
+    return hd2, hd3, distortion_db
+
+
+def closed_loop_variance(frequency, gain, noise_frequency, density, beta):
+    """Output noise variance of an amplifier in feedback from its .noise run.
+
+    The input-referred density (V/sqrt(Hz)) is taken through A / (1 + beta A)
+    and integrated. ngspice steps the AC and noise sweeps slightly apart, so
+    the gain is interpolated on the noise frequencies.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    noise_frequency = np.asarray(noise_frequency, dtype=float)
+    if len(frequency) < 10 or len(noise_frequency) < 10:
+        raise ModelError("sweeps too short")
+    if noise_frequency[0] < frequency[0] * 0.99 or noise_frequency[-1] > frequency[-1] * 1.01:
+        raise ModelError("the noise sweep leaves the AC sweep")
+    closed = np.abs(gain / (1 + beta * gain)) ** 2
+    closed = np.interp(np.log(noise_frequency), np.log(frequency), closed)
+    variance = np.trapezoid(np.asarray(density) ** 2 * closed, noise_frequency)
+    if not np.isfinite(variance) or variance <= 0:
+        raise ModelError(f"noise integral {variance}")
+    return variance
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the real-number model and print sndr_db")
     parser.add_argument("--parameters", required=True)
