@@ -212,31 +212,77 @@ def sampling(folder, env):
 # ------------------------------------------------------------------------------
 # Capacitors of the sample
 # ------------------------------------------------------------------------------
-# Every capacitor of the loop as in cells/, one device each, so that every
-# one takes its own mismatch draw in a mismatch sample.
-CAPACITORS = (
-    [(f"unit{i}{side}", 8.0, 8.0) for i in range(8) for side in "pn"]
-    + [(f"ci1_{i}{side}", 8.0, 8.0) for i in range(8) for side in "pn"]
-    + [(f"cs2_{i}{side}", 8.0, 8.0) for i in range(2) for side in "pn"]
-    + [(f"ci2_{i}{side}", 8.0, 8.0) for i in range(2) for side in "pn"]
-    + [(f"cg{side}", 2.56, 2.56) for side in "pn"]
-    + [(f"cff0{side}", 8.0, 8.0) for side in "pn"]
-    + [(f"cff1{side}", 11.31, 11.31) for side in "pn"]
-    + [(f"cff2{side}", 8.0, 8.0) for side in "pn"]
-)
+# Loop capacitors, by subcircuit and device, as the sample's netlist draws
+# them. The deck places one device for each, so each takes its own mismatch
+# draw; the eight DAC units are eight copies of the one unit cell.
+LOOP_CAPACITORS = {
+    "integrator1_unit": ["xcp", "xcn"],
+    "integrator1_array": [f"xci{side}{i}" for side in "pn" for i in range(8)] + ["xcgp", "xcgn"],
+    "integrator2_array": [f"xc{kind}{side}{i}" for kind in "si" for side in "pn" for i in range(2)],
+    "summer": [f"xc{i}{side}" for i in range(3) for side in "pn"],
+}
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def length_um(text):
+    match = re.fullmatch(r"([0-9.eE+-]+)([fpnum]?)", text.strip().lower())
+    if not match:
+        raise CharacterisationError(f"netlist: cannot read the size {text}")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0) * 1e6
+
+
+def netlist_capacitors(path):
+    """Width and length (um) of every loop capacitor in the netlist."""
+    found = {}
+    cell = None
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            cell = words[1]
+        elif words[0].lower() == ".ends":
+            cell = None
+        elif cell in LOOP_CAPACITORS and words[0] in LOOP_CAPACITORS[cell]:
+            if "cap_cmim" not in words:
+                raise CharacterisationError(f"netlist: {cell} {words[0]} is not a cap_cmim")
+            sizes = dict(word.split("=", 1) for word in words if "=" in word)
+            if "w" not in sizes or "l" not in sizes or any(key in sizes for key in ("m", "mult")):
+                raise CharacterisationError(f"netlist: {cell} {words[0]} has no plain w and l")
+            found[(cell, words[0])] = (length_um(sizes["w"]), length_um(sizes["l"]))
+    missing = [(cell, name) for cell, names in LOOP_CAPACITORS.items()
+               for name in names if (cell, name) not in found]
+    if missing:
+        raise CharacterisationError(f"netlist: missing loop capacitors {missing}")
+    return found
+
+
+def capacitor_list(path):
+    sizes = netlist_capacitors(path)
+    unit = {side: sizes[("integrator1_unit", f"xc{side}")] for side in "pn"}
+    array = lambda device: sizes[("integrator1_array", device)]           # noqa: E731
+    second = lambda device: sizes[("integrator2_array", device)]          # noqa: E731
+    summer = lambda device: sizes[("summer", device)]                     # noqa: E731
+    return ([(f"unit{i}{side}", *unit[side]) for i in range(8) for side in "pn"]
+            + [(f"ci1_{i}{side}", *array(f"xci{side}{i}")) for i in range(8) for side in "pn"]
+            + [(f"cs2_{i}{side}", *second(f"xcs{side}{i}")) for i in range(2) for side in "pn"]
+            + [(f"ci2_{i}{side}", *second(f"xci{side}{i}")) for i in range(2) for side in "pn"]
+            + [(f"cg{side}", *array(f"xcg{side}")) for side in "pn"]
+            + [(f"cff{i}{side}", *summer(f"xc{i}{side}")) for i in range(3) for side in "pn"])
 
 
 def capacitors(folder, env):
+    listed = capacitor_list(env["NETLIST"])
     lines = []
-    for name, width, length in CAPACITORS:
+    for name, width, length in listed:
         lines += [f"v{name} n{name} 0 dc 0 ac 1", f"x{name} n{name} 0 cap_cmim w={width}u l={length}u"]
     lines += [".control", f"ac lin 1 {FREQUENCY} {FREQUENCY}"]
-    for name, _, _ in CAPACITORS:
+    for name, _, _ in listed:
         lines += [f"let c_{name} = mag(i(v{name}))/(2*pi*{FREQUENCY})",
                   f"echo c_{name} = $&c_{name}"]
     lines += [".endc", ".end"]
     log = simulate(folder, "capacitors", "Loop capacitors of the sample", "\n".join(lines), env)
-    return {name: figure(log, f"c_{name}", "capacitors") for name, _, _ in CAPACITORS}
+    return {name: figure(log, f"c_{name}", "capacitors") for name, _, _ in listed}
 
 
 def pair(values, stem, count=None):
@@ -263,24 +309,59 @@ def thresholds(folder, env):
 # ------------------------------------------------------------------------------
 # The switch deck, shortened to 4 warm-up cycles and one period of a full-scale
 # tone at 1.25 MHz, the top of the band, where the tracking error is largest.
+# The phases come from pulse sources through 100 ohm in place of the clock
+# generator, which would cost most of the run.
 SWITCH_CYCLES = 32
 SWITCH_WARMUP = 4
 SWITCH_CHANGES = {
     ".param fin    = 0.9375e6": f".param fin    = {40e6 / SWITCH_CYCLES:g}",
     ".param ncycle = 138": f".param ncycle = {SWITCH_WARMUP + SWITCH_CYCLES + 1}",
-    "from=200.5n to=3400.5n": "from=200.5n to=1000.5n",
+    "from=200.5n to=3400.5n": "from=100n to=900n",
     "$inputdir/switch_samples.txt": "switch_samples.txt",
 }
+CLOCK_FROM = "* CLK from a VDDD buffer"
+CLOCK_TO = "* Differential input, 100 ohm per side"
+PHASES = """* Phases of one 25 ns cycle through 100 ohm, edges 100 ps
+* ------------------------------------------------------------------------------
+.param tcyc = 25n
+.param tedge = 100p
+vphi1   phi1s   0 pulse(0 {vdd} {1.0n - tedge/2} {tedge} {tedge} {11.6n - tedge} {tcyc})
+vphi1d  phi1ds  0 pulse(0 {vdd} {1.0n - tedge/2} {tedge} {tedge} {11.9n - tedge} {tcyc})
+vphi1db phi1dbs 0 pulse({vdd} 0 {1.0n - tedge/2} {tedge} {tedge} {11.9n - tedge} {tcyc})
+vphi2   phi2s   0 pulse(0 {vdd} {13.3n - tedge/2} {tedge} {tedge} {11.7n - tedge} {tcyc})
+vphi2r  phi2rs  0 pulse(0 {vdd} {14.4n - tedge/2} {tedge} {tedge} {10.6n - tedge} {tcyc})
+vphi2rb phi2rbs 0 pulse({vdd} 0 {14.4n - tedge/2} {tedge} {tedge} {10.6n - tedge} {tcyc})
+vphi2v  phi2vs  0 pulse(0 {vdd} {16.7n - tedge/2} {tedge} {tedge} {8.3n - tedge} {tcyc})
+vphi2vb phi2vbs 0 pulse({vdd} 0 {16.7n - tedge/2} {tedge} {tedge} {8.3n - tedge} {tcyc})
+rphi1   phi1s   phi1   100
+rphi1d  phi1ds  phi1d  100
+rphi1db phi1dbs phi1db 100
+rphi2   phi2s   phi2   100
+rphi2r  phi2rs  phi2r  100
+rphi2rb phi2rbs phi2rb 100
+rphi2v  phi2vs  phi2v  100
+rphi2vb phi2vbs phi2vb 100
+
+* ------------------------------------------------------------------------------
+"""
 
 
-def distortion(folder, env):
-    """Second- and third-order coefficients of the held input, 1/V and 1/V^2."""
+def switch_deck():
     text = (ROOT / "benches" / "switch.sp").read_text()
     for old, new in SWITCH_CHANGES.items():
         if old not in text:
             raise CharacterisationError(f"switch deck: no '{old}' to shorten")
         text = text.replace(old, new)
-    lines = text.splitlines()
+    if CLOCK_FROM not in text or CLOCK_TO not in text:
+        raise CharacterisationError("switch deck: clock sections not found")
+    head, rest = text.split(CLOCK_FROM, 1)
+    _, tail = rest.split(CLOCK_TO, 1)
+    return head + PHASES + CLOCK_TO + tail
+
+
+def distortion(folder, env):
+    """Second- and third-order coefficients of the held input, 1/V and 1/V^2."""
+    lines = switch_deck().splitlines()
     simulate(folder, "switch", lines[0], "\n".join(lines[1:]), env)
     time, phi1, charge_p, charge_n = rawfile.read_wrdata(Path(folder) / "switch" / "switch_samples.txt", 3)
     samples = switch_thd.read_times(time, phi1)

@@ -216,7 +216,7 @@ the quantization noise rises at 40 dB a decade above the band edge (dashed).
 
 Thermal noise is silent in transient, so the residual above holds quantization noise,
 settling and distortion only. The thermal-noise estimate from .noise belongs to the
-model, which is not built yet.
+real-number model, which the model bench runs at each corner and mismatch sample.
 
 8. Open items
 =============
@@ -234,5 +234,5 @@ the study. A whole-modulator cycle costs about 7.7 s of CPU, against a 2.5 s aim
 each of the 644 transistors costs about 15 us of PSP103 evaluation per Newton iteration
 (design notes 1.16). The outer comparator
 thresholds sit 5 to 11 mV outside their taps, because the tap switches open before the
-auto-zero switches (design notes 1.18). The model, the DWA bench and its flow are not
-built. Every open item stands in the project's pending list with its reason.
+auto-zero switches (design notes 1.18). The DWA logic's flow and the model's agreement
+with the transistors are not built. Every open item stands in the project's pending list with its reason.
