@@ -5,6 +5,7 @@
 
 import argparse
 import math
+import os
 import re
 import resource
 import subprocess
@@ -421,7 +422,7 @@ def characterise(folder, env):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Characterise the blocks and run the model")
     parser.add_argument("--corner", help="run outside signoff at this corner, nominal devices")
     parser.add_argument("--write", help="also write the parameters to this file")
     args = parser.parse_args()
@@ -429,7 +430,7 @@ def main():
     env = bench.standalone(ROOT, args.corner) if args.corner else bench.environment()
     folder = Path(env["DIR"]) / "model"
     folder.mkdir(parents=True, exist_ok=True)
-    seed = int(__import__("os").environ.get("SIGNOFF_SEED", "0") or 0)
+    seed = int(os.environ.get("SIGNOFF_SEED", "0") or 0)
 
     parameters, figures = characterise(folder, env)
     model.write_parameters(folder / "parameters.args", parameters,
