@@ -22,14 +22,16 @@ Seven effective quantizer thresholds for the model
 * ------------------------------------------------------------------------------
 * Two warm-up cycles, one bisection block per comparator (t0 first), four
 * cycles at +/-1 mV. A block alternates a history cycle with a measurement
-* cycle, five measurements each. The history alternates between +hist and
-* -hist, so a threshold is the mean over both histories.
+* cycle, six measurements each. The history alternates between +hist and
+* -hist, so a threshold is the mean over both histories. The search reaches
+* 31 mV either side of each nominal threshold, because an outer comparator
+* of one fast_hot mismatch sample decided more than 15 mV outside its tap.
 .param nwarm   = 2
-.param nmeas   = 5
+.param nmeas   = 6
 .param nblock  = 7
 .param gx      = 0.45
 .param hist    = 0.2
-.param search  = 8m
+.param search  = 16m
 .param step    = 166.7m
 .param gnom    = 0.207
 .param qglitch = 5f
@@ -165,7 +167,7 @@ bgl   0 vbn i = qglitch/200p*(v(gr) - v(gf))
 
 .control
 save v(vdda) v(xdiff) v(sump) v(sumn) v(t6) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
-let ncycles = 2 + 2*5*7 + 4
+let ncycles = 2 + 2*6*7 + 4
 let period = 25e-9
 let start = 10e-9
 let tstop = start + ncycles*period
@@ -184,7 +186,7 @@ while k < ncycles
   let tl = start + k*period + 12.9e-9
   let tb = tl - 0.05e-9
   let tc = tl + 1.45e-9
-  let blk = floor((k - 2)/10)
+  let blk = floor((k - 2)/12)
   meas tran m_dv find vsum at=$&tb
   meas tran m_dx find v(xdiff) at=$&tb
   if blk = 0
@@ -223,8 +225,8 @@ while b < 7
   let lo = -1
   let hi = 1
   let j = 0
-  while j < 5
-    let k = 2 + 10*b + 2*j + 1
+  while j < 6
+    let k = 2 + 12*b + 2*j + 1
     if dec[k] > 0.5
       if dv[k] < hi
         let hi = dv[k]
@@ -245,7 +247,7 @@ end
 
 * Summer gain per unit: slope of the summing node against x1 over every
 * measurement cycle, by least squares, halved for the two units of Cff1
-let nfit = 7*5
+let nfit = 7*6
 let fx = vector(nfit)
 let fy = vector(nfit)
 let j = 0
