@@ -39,7 +39,10 @@ class CharacterisationError(RuntimeError):
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
-def simulate(folder, name, title, body, env):
+OPERATING_POINT_STEPS = ("gmin stepping failed", "source stepping failed")
+
+
+def simulate(folder, name, title, body, env, transient_start=False):
     """One single-threaded ngspice run; returns its log."""
     path = Path(folder) / name
     path.mkdir(parents=True, exist_ok=True)
@@ -52,6 +55,8 @@ def simulate(folder, name, title, body, env):
     problems = [line for line in log.splitlines()
                 if line.lower().startswith("error") or "timestep too small" in line.lower()
                 or "failed" in line.lower()]
+    if transient_start and "Transient op finished successfully" in log:
+        problems = [line for line in problems if not any(step in line for step in OPERATING_POINT_STEPS)]
     if result.returncode != 0 or problems:
         raise CharacterisationError(f"{name}: ngspice exit {result.returncode}: {problems[:5]}")
     return log
@@ -362,8 +367,11 @@ def switch_deck():
 
 def distortion(folder, env):
     """Second- and third-order coefficients of the held input, 1/V and 1/V^2."""
+    # The operating point of this deck failed in one fast_hot mismatch sample,
+    # and ngspice then started from a transient op. The warm-up cycles absorb
+    # that start: two and four of them gave distortion figures 0.4 dB apart.
     lines = switch_deck().splitlines()
-    simulate(folder, "switch", lines[0], "\n".join(lines[1:]), env)
+    simulate(folder, "switch", lines[0], "\n".join(lines[1:]), env, transient_start=True)
     time, phi1, charge_p, charge_n = rawfile.read_wrdata(Path(folder) / "switch" / "switch_samples.txt", 3)
     samples = switch_thd.read_times(time, phi1)
     if len(samples) < SWITCH_WARMUP + SWITCH_CYCLES:
