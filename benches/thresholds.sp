@@ -24,8 +24,8 @@ Seven effective quantizer thresholds for the model
 * cycles at +/-1 mV. A block alternates a history cycle with a measurement
 * cycle, six measurements each. The history alternates between +hist and
 * -hist, so a threshold is the mean over both histories. The search reaches
-* 31 mV either side of each nominal threshold, because an outer comparator
-* of one fast_hot mismatch sample decided more than 15 mV outside its tap.
+* 31 mV either side of each nominal threshold. With a 16 mV reach the outer
+* bisections of one fast_hot mismatch sample did not bracket their thresholds.
 .param nwarm   = 2
 .param nmeas   = 6
 .param nblock  = 7
