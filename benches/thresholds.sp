@@ -107,28 +107,30 @@ ct0   t0 0 5f
 * Bisection
 * ------------------------------------------------------------------------------
 * Cycle, block and measurement index change during phi2, after the decision.
+* They are node voltages, so every test on them allows half a count, which
+* keeps a solver error of a few nV from moving a floor or failing an equality.
 bcyc  cyc  0 v = floor((time - tzero + 5n)/tcyc)
-bblk  blk  0 v = v(cyc) < nwarm ? -1 : floor((v(cyc) - nwarm)/(2*nmeas))
-bpos  pos  0 v = v(cyc) - nwarm - 2*nmeas*v(blk)
-bmeas meas 0 v = (v(blk) > -0.5 && v(blk) < nblock - 0.5 && floor(v(pos)/2)*2 != v(pos)) ? 1 : 0
-bidx  idx  0 v = floor(v(pos)/2)
-bsgn  sgn  0 v = floor(v(idx)/2)*2 == v(idx) ? 1 : -1
+bblk  blk  0 v = v(cyc) < nwarm - 0.5 ? -1 : floor((v(cyc) - nwarm + 0.5)/(2*nmeas))
+bpos  pos  0 v = v(cyc) - nwarm - 2*nmeas*floor(v(blk) + 0.5)
+bmeas meas 0 v = (v(blk) > -0.5 && v(blk) < nblock - 0.5 && v(pos) - 2*floor((v(pos) + 0.5)/2) > 0.5) ? 1 : 0
+bidx  idx  0 v = floor((v(pos) + 0.5)/2)
+bsgn  sgn  0 v = v(idx) - 2*floor((v(idx) + 0.5)/2) < 0.5 ? 1 : -1
 
 * decision of the comparator under test
-bdec  dec  0 v = v(blk) == 0 ? v(t0) : (v(blk) == 1 ? v(t1) : (v(blk) == 2 ? v(t2)
-+     : (v(blk) == 3 ? v(t3) : (v(blk) == 4 ? v(t4) : (v(blk) == 5 ? v(t5) : v(t6))))))
+bdec  dec  0 v = abs(v(blk) - 0) < 0.5 ? v(t0) : (abs(v(blk) - 1) < 0.5 ? v(t1) : (abs(v(blk) - 2) < 0.5 ? v(t2)
++     : (abs(v(blk) - 3) < 0.5 ? v(t3) : (abs(v(blk) - 4) < 0.5 ? v(t4) : (abs(v(blk) - 5) < 0.5 ? v(t5) : v(t6))))))
 
 * One integrator per block, stepped by half the previous step after each
 * measurement: down after a decision above threshold, up after one below
 vstr  str 0 pulse(0 1 {tzero+tstrobe} 100p 100p 1.9n {tcyc})
-.func stepsize(k) {search/gx*pow(0.5, k)}
-ba0   0 e0 i = v(str)*v(meas)*(v(blk) == 0)*stepsize(v(idx))*(v(dec) > vdd/2 ? -1 : 1)/2n
-ba1   0 e1 i = v(str)*v(meas)*(v(blk) == 1)*stepsize(v(idx))*(v(dec) > vdd/2 ? -1 : 1)/2n
-ba2   0 e2 i = v(str)*v(meas)*(v(blk) == 2)*stepsize(v(idx))*(v(dec) > vdd/2 ? -1 : 1)/2n
-ba3   0 e3 i = v(str)*v(meas)*(v(blk) == 3)*stepsize(v(idx))*(v(dec) > vdd/2 ? -1 : 1)/2n
-ba4   0 e4 i = v(str)*v(meas)*(v(blk) == 4)*stepsize(v(idx))*(v(dec) > vdd/2 ? -1 : 1)/2n
-ba5   0 e5 i = v(str)*v(meas)*(v(blk) == 5)*stepsize(v(idx))*(v(dec) > vdd/2 ? -1 : 1)/2n
-ba6   0 e6 i = v(str)*v(meas)*(v(blk) == 6)*stepsize(v(idx))*(v(dec) > vdd/2 ? -1 : 1)/2n
+.func stepsize(k) {search/gx*pow(0.5, floor(k + 0.5))}
+ba0   0 e0 i = v(str)*v(meas)*(abs(v(blk) - 0) < 0.5)*stepsize(v(idx))*(v(dec) > vdd/2 ? -1 : 1)/2n
+ba1   0 e1 i = v(str)*v(meas)*(abs(v(blk) - 1) < 0.5)*stepsize(v(idx))*(v(dec) > vdd/2 ? -1 : 1)/2n
+ba2   0 e2 i = v(str)*v(meas)*(abs(v(blk) - 2) < 0.5)*stepsize(v(idx))*(v(dec) > vdd/2 ? -1 : 1)/2n
+ba3   0 e3 i = v(str)*v(meas)*(abs(v(blk) - 3) < 0.5)*stepsize(v(idx))*(v(dec) > vdd/2 ? -1 : 1)/2n
+ba4   0 e4 i = v(str)*v(meas)*(abs(v(blk) - 4) < 0.5)*stepsize(v(idx))*(v(dec) > vdd/2 ? -1 : 1)/2n
+ba5   0 e5 i = v(str)*v(meas)*(abs(v(blk) - 5) < 0.5)*stepsize(v(idx))*(v(dec) > vdd/2 ? -1 : 1)/2n
+ba6   0 e6 i = v(str)*v(meas)*(abs(v(blk) - 6) < 0.5)*stepsize(v(idx))*(v(dec) > vdd/2 ? -1 : 1)/2n
 ce0   e0 0 1
 ce1   e1 0 1
 ce2   e2 0 1
@@ -147,11 +149,11 @@ re6   e6 0 1e15
 * Stimulus on x1: history, measurement at the nominal threshold plus the
 * integrator, then +1, -1, +1, -1 mV about the t4 threshold found
 .param x1 = {step*gnom/gx}
-bxd   xdiff 0 v = v(cyc) < nwarm ? 0
-+     : (v(blk) > nblock - 0.5 ? v(e4) + x1 + (floor((v(cyc) - nwarm)/2)*2 == v(cyc) - nwarm ? 1m : -1m)/gx
+bxd   xdiff 0 v = v(cyc) < nwarm - 0.5 ? 0
++     : (v(blk) > nblock - 0.5 ? v(e4) + x1 + (v(cyc) - nwarm - 2*floor((v(cyc) - nwarm + 0.5)/2) < 0.5 ? 1m : -1m)/gx
 +     : (v(meas) < 0.5 ? v(sgn)*hist/gx
-+     : (v(blk) - 3)*x1 + (v(blk) == 0 ? v(e0) : (v(blk) == 1 ? v(e1) : (v(blk) == 2 ? v(e2)
-+     : (v(blk) == 3 ? v(e3) : (v(blk) == 4 ? v(e4) : (v(blk) == 5 ? v(e5) : v(e6)))))))))
++     : (v(blk) - 3)*x1 + (abs(v(blk) - 0) < 0.5 ? v(e0) : (abs(v(blk) - 1) < 0.5 ? v(e1) : (abs(v(blk) - 2) < 0.5 ? v(e2)
++     : (abs(v(blk) - 3) < 0.5 ? v(e3) : (abs(v(blk) - 4) < 0.5 ? v(e4) : (abs(v(blk) - 5) < 0.5 ? v(e5) : v(e6)))))))))
 
 * ------------------------------------------------------------------------------
 * Bias glitch from the OTA switches on vbn
