@@ -59,7 +59,7 @@ gave the same spurs as the CI run.
 | DWA bench, failed checks over 30455 cycles (all 128 words at all 8 pointers) | 0 | 0 | signoff sim signoff/shevra.toml dwa --corner typical, Verilator, RTL |
 | DWA outputs unknown after reset from unknown inputs and registers | 0 | 0 | signoff sim signoff/shevra.toml dwa --corner typical, Icarus, RTL |
 | Peak SNDR at -1 dBFS in 1.25 MHz, thermal noise from .noise (estimate), 2 mismatch samples | at least 60 dB (62 dB stretch) | 65.75 and 65.90 dB (typical), 65.87 and 66.09 dB (slow_cold), 65.11 and 65.36 dB (fast_hot) | signoff sim signoff/shevra.toml model --corner CORNER, model from schematic blocks |
-| Peak SNDR, nominal typical parameters | | 66.24 dB with thermal noise, 66.90 dB without | make model (model/typical.args), model |
+| Peak SNDR, nominal typical parameters | | 65.88 dB with thermal noise, 66.80 dB without | make model (model/typical.args), model |
 | Ideal loop, 8 levels, all parameters ideal | about 67 dB (63.5 dB with both zeros at DC) | 67.36 dB (63.96 dB with Cg = 0) | model run with ideal parameters, model |
 | CPU of one model bench job | about 2 to 3 minutes aimed | 385 to 391 s (typical), 394 to 398 s (slow_cold), 343 to 352 s (fast_hot) | signoff sim, cpu_s of the model bench |
 | Model agreement | within 3 dB | model not built yet | |
