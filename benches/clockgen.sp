@@ -23,8 +23,8 @@ xmp_cb2  clk    clkm   vddd   vddd   sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p
 * ------------------------------------------------------------------------------
 * Device under test
 * ------------------------------------------------------------------------------
-xdut clk phi1 phi1b phi1d phi1db latch latchb phi2 phi2b phi2r phi2rb phi2v phi2vb phi2d
-+ vdda 0 clockgen
+xdut clk phi1 phi1b phi1d phi1db latch latchb phi2 phi2b phi2r phi2rb phi2rd phi2rdb
++ phi2v phi2vb phi2d vdda 0 clockgen
 
 * ------------------------------------------------------------------------------
 * Switch gate loads
@@ -39,6 +39,10 @@ xc_phi2   phi2   0 cap_cmim w=10u l=8u
 xc_phi2b  phi2b  0 cap_cmim w=5u  l=6.67u
 xc_phi2r  phi2r  0 cap_cmim w=8u  l=6.67u
 xc_phi2rb phi2rb 0 cap_cmim w=6u  l=6.67u
+* phi2r and phi2rb keep the loads they had before the comparator's input and
+* tap switches moved to phi2rd, so this bench overstates their load and current.
+xc_phi2rd  phi2rd  0 cap_cmim w=5u l=6u
+xc_phi2rdb phi2rdb 0 cap_cmim w=5u l=5.33u
 xc_phi2v  phi2v  0 cap_cmim w=8u  l=6.67u
 xc_phi2vb phi2vb 0 cap_cmim w=8u  l=6.67u
 xc_phi2d  phi2d  0 cap_cmim w=4u  l=3.33u
@@ -75,6 +79,11 @@ meas tran t_p2d_mid  when v(phi2d)=$&vmid fall=1 td=$&t0
 meas tran t_lat      when v(latch)=$&vmid rise=1 td=$&t0
 meas tran t_p2r      when v(phi2r)=$&vmid rise=1 td=$&t0
 meas tran t_p2v      when v(phi2v)=$&vmid rise=1 td=$&t0
+meas tran t_p2r_fall when v(phi2r)=$&vmid fall=1 td=$&t0
+meas tran t_p2rb_rise when v(phi2rb)=$&vmid rise=1 td=$&t0
+meas tran t_p2rd     when v(phi2rd)=$&vmid rise=1 td=$&t0
+meas tran t_p2rd_fall when v(phi2rd)=$&vmid fall=1 td=$&t0
+meas tran t_p2rdb_rise when v(phi2rdb)=$&vmid rise=1 td=$&t0
 
 meas tran e1r trig v(phi1) val=$&vlo rise=1 td=$&t0 targ v(phi1) val=$&vhi rise=1 td=$&t0
 meas tran e1f trig v(phi1) val=$&vhi fall=1 td=$&t0 targ v(phi1) val=$&vlo fall=1 td=$&t0
@@ -82,6 +91,10 @@ meas tran e1dr trig v(phi1d) val=$&vlo rise=1 td=$&t0 targ v(phi1d) val=$&vhi ri
 meas tran e1df trig v(phi1d) val=$&vhi fall=1 td=$&t0 targ v(phi1d) val=$&vlo fall=1 td=$&t0
 meas tran e2r trig v(phi2) val=$&vlo rise=1 td=$&t0 targ v(phi2) val=$&vhi rise=1 td=$&t0
 meas tran e2f trig v(phi2) val=$&vhi fall=1 td=$&t0 targ v(phi2) val=$&vlo fall=1 td=$&t0
+meas tran erdr trig v(phi2rd) val=$&vlo rise=1 td=$&t0 targ v(phi2rd) val=$&vhi rise=1 td=$&t0
+meas tran erdf trig v(phi2rd) val=$&vhi fall=1 td=$&t0 targ v(phi2rd) val=$&vlo fall=1 td=$&t0
+meas tran erdbr trig v(phi2rdb) val=$&vlo rise=1 td=$&t0 targ v(phi2rdb) val=$&vhi rise=1 td=$&t0
+meas tran erdbf trig v(phi2rdb) val=$&vhi fall=1 td=$&t0 targ v(phi2rdb) val=$&vlo fall=1 td=$&t0
 
 meas tran idd avg i(vdda) from=50.5n to=150.5n
 
@@ -90,6 +103,11 @@ let gap_b = t_p2_rise - t_p1d_fall
 let nonoverlap_ns = 1e9*((gap_a lt gap_b)*gap_a + (gap_a ge gap_b)*gap_b)
 let phi2r_delay_ns = 1e9*(t_p2r - t_lat)
 let phi2v_delay_ns = 1e9*(t_p2v - t_lat)
+let phi2rd_delay_ns = 1e9*(t_p2rd - t_lat)
+let phi2rd_rise_ns = 1e9*(t_p2rd - t_p2r)
+let phi2rd_fall_ns = 1e9*(t_p2rd_fall - t_p2r_fall)
+let phi2rd_after_phi2rb_ns = 1e9*(t_p2rd_fall - t_p2rb_rise)
+let phi2rdb_fall_ns = 1e9*(t_p2rdb_rise - t_p2r_fall)
 let phi1d_lag_ns = 1e9*(t_p1d_mid - t_p1_fall)
 let phi2d_lag_ns = 1e9*(t_p2d_mid - t_p2_fall)
 let edge = e1r
@@ -97,11 +115,22 @@ foreach name e1f e1dr e1df e2r e2f
   let edge = (edge gt $name)*edge + (edge le $name)*$name
 end
 let edge_ps = 1e12*edge
+let edge_rd = erdr
+foreach name erdf erdbr erdbf
+  let edge_rd = (edge_rd gt $name)*edge_rd + (edge_rd le $name)*$name
+end
+let phi2rd_edge_ps = 1e12*edge_rd
 let idd_ua = -1e6*idd
 
 echo "nonoverlap_ns = $&nonoverlap_ns"
 echo "phi2r_delay_ns = $&phi2r_delay_ns"
 echo "phi2v_delay_ns = $&phi2v_delay_ns"
+echo "phi2rd_delay_ns = $&phi2rd_delay_ns"
+echo "phi2rd_rise_ns = $&phi2rd_rise_ns"
+echo "phi2rd_fall_ns = $&phi2rd_fall_ns"
+echo "phi2rd_after_phi2rb_ns = $&phi2rd_after_phi2rb_ns"
+echo "phi2rdb_fall_ns = $&phi2rdb_fall_ns"
+echo "phi2rd_edge_ps = $&phi2rd_edge_ps"
 echo "phi1d_lag_ns = $&phi1d_lag_ns"
 echo "phi2d_lag_ns = $&phi2d_lag_ns"
 echo "edge_ps = $&edge_ps"

@@ -16,6 +16,11 @@ Comparator thresholds, history, gain and decision time on ideal inputs
 .param tphi2r  = 14.4n
 .param tstrobe = 16.9n
 
+* phi2rd lags phi2r as the clock generator's typical figures, at every corner,
+* because the corners give no parameter for it.
+.param trdfall = 0.50n
+.param trdrise = 0.18n
+
 * ------------------------------------------------------------------------------
 * Stimulus plan
 * ------------------------------------------------------------------------------
@@ -57,14 +62,16 @@ xlad  vrefp vrefn t3p t2p t1p t0 t1n t2n t3n vssa ladder
 * ------------------------------------------------------------------------------
 * Clock phases, 100 ohm drivers
 * ------------------------------------------------------------------------------
-vphi2r  phi2rs  0 pulse({vdd} 0 {tzero+tphi2f-tedge/2} {tedge} {tedge} {tphi2r-tphi2f-tedge} {tcyc})
-vphi2rb phi2rbs 0 pulse(0 {vdd} {tzero+tphi2f-tedge/2} {tedge} {tedge} {tphi2r-tphi2f-tedge} {tcyc})
-vlat    lats    0 pulse(0 {vdd} {tzero+tlatr-tedge/2} {tedge} {tedge} {tcyc-tlatr+tphi1r-tedge} {tcyc})
-vlatb   latbs   0 pulse({vdd} 0 {tzero+tlatr-tedge/2} {tedge} {tedge} {tcyc-tlatr+tphi1r-tedge} {tcyc})
-rphi2r  phi2rs  phi2r  100
-rphi2rb phi2rbs phi2rb 100
-rlat    lats    latch  100
-rlatb   latbs   latchb 100
+vphi2rb  phi2rbs  0 pulse(0 {vdd} {tzero+tphi2f-tedge/2} {tedge} {tedge} {tphi2r-tphi2f-tedge} {tcyc})
+vlat     lats     0 pulse(0 {vdd} {tzero+tlatr-tedge/2} {tedge} {tedge} {tcyc-tlatr+tphi1r-tedge} {tcyc})
+vlatb    latbs    0 pulse({vdd} 0 {tzero+tlatr-tedge/2} {tedge} {tedge} {tcyc-tlatr+tphi1r-tedge} {tcyc})
+vphi2rd  phi2rds  0 pulse({vdd} 0 {tzero+tphi2f+trdfall-tedge/2} {tedge} {tedge} {tphi2r+trdrise-tphi2f-trdfall-tedge} {tcyc})
+vphi2rdb phi2rdbs 0 pulse(0 {vdd} {tzero+tphi2f+trdfall-tedge/2} {tedge} {tedge} {tphi2r+trdrise-tphi2f-trdfall-tedge} {tcyc})
+rphi2rb  phi2rbs  phi2rb  100
+rphi2rd  phi2rds  phi2rd   100
+rphi2rdb phi2rdbs phi2rdb 100
+rlat     lats     latch   100
+rlatb    latbs    latchb  100
 
 * ------------------------------------------------------------------------------
 * Summing-node stand-in
@@ -139,9 +146,9 @@ r3nn  i3nns i3nn 100
 * ------------------------------------------------------------------------------
 * Comparators on t1, t3 and -t3, bridge loads
 * ------------------------------------------------------------------------------
-xt1   i1p  i1n  t1p t1n t1out  t1outb  phi2r phi2rb latch latchb vbn vdda vssa comparator
-xt3   i3p  i3n  t3p t3n t3out  t3outb  phi2r phi2rb latch latchb vbn vdda vssa comparator
-xt3n  i3np i3nn t3n t3p t3nout t3noutb phi2r phi2rb latch latchb vbn vdda vssa comparator
+xt1   i1p  i1n  t1p t1n t1out  t1outb  phi2rd phi2rdb phi2rb latch latchb vbn vdda vssa comparator
+xt3   i3p  i3n  t3p t3n t3out  t3outb  phi2rd phi2rdb phi2rb latch latchb vbn vdda vssa comparator
+xt3n  i3np i3nn t3n t3p t3nout t3noutb phi2rd phi2rdb phi2rb latch latchb vbn vdda vssa comparator
 ct1   t1out   0 5f
 ct1b  t1outb  0 5f
 ct3   t3out   0 5f

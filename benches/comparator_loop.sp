@@ -32,12 +32,13 @@ xlad  vrefp vrefn t3p t2p t1p t0 t1n t2n t3n vssa ladder
 * tied to the taps, stand in for the tap switches. The StrongARM is held in
 * reset. A held decision, as during auto-zero, moved the margins by under
 * 0.2 deg at slow_cold and fast_hot.
-vlphi2r  lphi2r  0 0
-vlphi2rb lphi2rb 0 {vdd}
-vllat    llat    0 0
-vllatb   llatb   0 {vdd}
+vlphi2rd  lphi2rd  0 0
+vlphi2rdb lphi2rdb 0 {vdd}
+vlphi2rb  lphi2rb  0 {vdd}
+vllat     llat     0 0
+vllatb    llatb    0 {vdd}
 
-xloop t3p t3n t3p t3n lout loutb lphi2r lphi2rb llat llatb vbn vdda vssa comparator
+xloop t3p t3n t3p t3n lout loutb lphi2rd lphi2rdb lphi2rb llat llatb vbn vdda vssa comparator
 clout  lout  0 5f
 cloutb loutb 0 5f
 
@@ -59,14 +60,15 @@ ik2n  0 xloop.hn dc 0 ac 0
 * ------------------------------------------------------------------------------
 * The floating gates get their auto-zero levels through 1 Tohm, far above the
 * 10 Mohm of 16 fF at 1 MHz.
-vtphi2r  tphi2r  0 0
-vtphi2rb tphi2rb 0 {vdd}
-vtlat    tlat    0 0
-vtlatb   tlatb   0 {vdd}
+vtphi2rd  tphi2rd  0 0
+vtphi2rdb tphi2rdb 0 {vdd}
+vtphi2rb  tphi2rb  0 {vdd}
+vtlat     tlat     0 0
+vtlatb    tlatb    0 {vdd}
 vinp  tinp 0 dc 0.6 ac 0
 vinn  tinn 0 dc 0.6 ac 0
 
-xtrack tinp tinn t1p t1n tout toutb tphi2r tphi2rb tlat tlatb vbn vdda vssa comparator
+xtrack tinp tinn t1p t1n tout toutb tphi2rd tphi2rdb tphi2rb tlat tlatb vbn vdda vssa comparator
 ctout  tout  0 5f
 ctoutb toutb 0 5f
 rg1p  xtrack.gp xtrack.an  1e12

@@ -39,8 +39,8 @@ xmp_cb2  clk    clkm   vddd   vddd   sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p
 * ------------------------------------------------------------------------------
 * The loads on phi1, phi1d, phi1db, phi2, phi2r, phi2rb, phi2v and phi2vb are
 * smaller by the gates of the array and summer that this bench holds.
-xclk clk phi1 phi1b phi1d phi1db latch latchb phi2 phi2b phi2r phi2rb phi2v phi2vb phi2d
-+ vdda 0 clockgen
+xclk clk phi1 phi1b phi1d phi1db latch latchb phi2 phi2b phi2r phi2rb phi2rd phi2rdb
++ phi2v phi2vb phi2d vdda 0 clockgen
 xc_phi1   phi1   0 cap_cmim w=10u  l=7.9u
 xc_phi1b  phi1b  0 cap_cmim w=5u   l=6.67u
 xc_phi1d  phi1d  0 cap_cmim w=5.7u l=5.7u
@@ -51,6 +51,8 @@ xc_phi2   phi2   0 cap_cmim w=8u   l=7.6u
 xc_phi2b  phi2b  0 cap_cmim w=5u   l=6.67u
 xc_phi2r  phi2r  0 cap_cmim w=4u   l=4.8u
 xc_phi2rb phi2rb 0 cap_cmim w=5u   l=6.4u
+xc_phi2rd  phi2rd  0 cap_cmim w=5u   l=6u
+xc_phi2rdb phi2rdb 0 cap_cmim w=5u   l=5.33u
 xc_phi2v  phi2v  0 cap_cmim w=4u   l=5.6u
 xc_phi2vb phi2vb 0 cap_cmim w=2u   l=3u
 xc_phi2d  phi2d  0 cap_cmim w=4u   l=3.33u

@@ -2,7 +2,7 @@
 * clockgen.sp  Non-overlapping phase generator
 * ==============================================================================
 .subckt clockgen clk phi1 phi1b phi1d phi1db latch latchb phi2 phi2b phi2r phi2rb
-+ phi2v phi2vb phi2d vdda vssa
++ phi2rd phi2rdb phi2v phi2vb phi2d vdda vssa
 
 * ------------------------------------------------------------------------------
 * Clock input
@@ -107,8 +107,24 @@ xmp_ra   rn     re     vdda  vdda  sg13_lv_pmos w=2u   l=0.13u as=0.68p ad=0.68p
 xmp_rb   rn     b2     vdda  vdda  sg13_lv_pmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmn_ro   phi2r  rn     vssa  vssa  sg13_lv_nmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u              $ 80 fF and the complement driver
 xmp_ro   phi2r  rn     vdda  vdda  sg13_lv_pmos w=5u   l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xmn_rc   phi2rb phi2r  vssa  vssa  sg13_lv_nmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u              $ 60 fF
-xmp_rc   phi2rb phi2r  vdda  vdda  sg13_lv_pmos w=4u   l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmn_rc   phi2rb phi2r  vssa  vssa  sg13_lv_nmos w=3u   l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u              $ 60 fF and the tap phase gates
+xmp_rc   phi2rb phi2r  vdda  vdda  sg13_lv_pmos w=6u   l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+
+* Tap and input phase. The comparator's tap switches must open after its
+* auto-zero switches, which follow phi2rb, so phi2rd is phi2r with its falling
+* edge held back and its rising edge almost undelayed.
+xmn_td   tds    phi2rb vssa  vssa  sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u              $ small against the resistor
+xr_td    tds    tdn    vssa  rppd w=0.5u l=22u                                                                  $ phi2r + 0.5 ns on the falling edge
+xmp_td   tdn    phi2rb vdda  vdda  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u              $ fast reset while phi2r rises
+xc_td    tdn    vssa   cap_cmim w=3u l=3u                                                                       $ about 15 fF, tracks the rppd corner
+xmn_te   te     tdn    vssa  vssa  sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u              $ sharpens the delayed edge
+xmp_te   te     tdn    vdda  vdda  sg13_lv_pmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmn_ta   phi2rd phi2rb tm    vssa  sg13_lv_nmos w=5u   l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u               $ series pair, 45 fF within 150 ps
+xmn_tb   tm     te     vssa  vssa  sg13_lv_nmos w=5u   l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xmp_ta   phi2rd phi2rb vdda  vdda  sg13_lv_pmos w=6u   l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u             $ rises 0.18 ns after phi2r at typical
+xmp_tb   phi2rd te     vdda  vdda  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u              $ only holds the level
+xmn_tc   phi2rdb phi2rd vssa vssa  sg13_lv_nmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u              $ 40 fF within 150 ps
+xmp_tc   phi2rdb phi2rd vdda vdda  sg13_lv_pmos w=5u   l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 xmn_vd   vds    latch  vssa  vssa  sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xr_vd    vds    vdn    vssa  rppd w=0.5u l=89u                                                                  $ latch + 3.0 ns at slow_cold, after POS/NEG

@@ -1,7 +1,7 @@
 * ==============================================================================
 * comparator.sp  Offset-stored preamplifier, StrongARM and SR latch
 * ==============================================================================
-.subckt comparator inp inn refp refn out outb phi2r phi2rb latch latchb vbn vdda vssa
+.subckt comparator inp inn refp refn out outb phi2rd phi2rdb phi2rb latch latchb vbn vdda vssa
 * latchb is not used inside; the port keeps the quantizer wiring uniform.
 
 * ------------------------------------------------------------------------------
@@ -9,14 +9,16 @@
 * ------------------------------------------------------------------------------
 * Transmission gates: at slow_cold an NMOS alone is above 1 Mohm at 0.7 V and a
 * PMOS alone at 0.55 V, and both levels occur on the summing node and the taps.
-xsinp  inp   phi2rb sp    vssa sg13_lv_nmos w=0.5u  l=0.4u  as=0.17p  ad=0.17p  ps=1.68u pd=1.68u $ 80 kohm at 0.6 V, slow_cold
-xsipp  inp   phi2r  sp    vdda sg13_lv_pmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u $ 26 kohm at 0.7 V, slow_cold
-xsinn  inn   phi2rb sn    vssa sg13_lv_nmos w=0.5u  l=0.4u  as=0.17p  ad=0.17p  ps=1.68u pd=1.68u $ as xsinp
-xsipn  inn   phi2r  sn    vdda sg13_lv_pmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u $ as xsipp
-xsrnp  refp  phi2r  sp    vssa sg13_lv_nmos w=0.75u l=0.4u  as=0.255p ad=0.255p ps=2.18u pd=2.18u $ Caz reaches the tap after a 0.3 V step
-xsrpp  refp  phi2rb sp    vdda sg13_lv_pmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u $ upper taps
-xsrnn  refn  phi2r  sn    vssa sg13_lv_nmos w=0.75u l=0.4u  as=0.255p ad=0.255p ps=2.18u pd=2.18u $ as xsrnp
-xsrpn  refn  phi2rb sn    vdda sg13_lv_pmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u $ as xsrpp
+* They switch on phi2rd, which falls after phi2rb rises, so the auto-zero
+* switches are open before the tap switches release their channel charge.
+xsinp  inp   phi2rdb sp    vssa sg13_lv_nmos w=0.5u  l=0.4u  as=0.17p  ad=0.17p  ps=1.68u pd=1.68u $ 80 kohm at 0.6 V, slow_cold
+xsipp  inp   phi2rd  sp    vdda sg13_lv_pmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u $ 26 kohm at 0.7 V, slow_cold
+xsinn  inn   phi2rdb sn    vssa sg13_lv_nmos w=0.5u  l=0.4u  as=0.17p  ad=0.17p  ps=1.68u pd=1.68u $ as xsinp
+xsipn  inn   phi2rd  sn    vdda sg13_lv_pmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u $ as xsipp
+xsrnp  refp  phi2rd  sp    vssa sg13_lv_nmos w=0.75u l=0.4u  as=0.255p ad=0.255p ps=2.18u pd=2.18u $ Caz reaches the tap after a 0.3 V step
+xsrpp  refp  phi2rdb sp    vdda sg13_lv_pmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u $ upper taps
+xsrnn  refn  phi2rd  sn    vssa sg13_lv_nmos w=0.75u l=0.4u  as=0.255p ad=0.255p ps=2.18u pd=2.18u $ as xsrnp
+xsrpn  refn  phi2rdb sn    vdda sg13_lv_pmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u $ as xsrpp
 
 * Bottom plate on the driven side
 xcazp  gp    sp    cap_cmim w=3.3u l=3.3u                                                        $ 16 fF, twice the gate side
@@ -42,8 +44,8 @@ xcf1p  an    cm1   cap_cmim w=2.6u l=2.6u                                       
 xcf1n  ap    cm1   cap_cmim w=2.6u l=2.6u                                                        $
 
 * Each stage is auto-zeroed alone, so each loop has one dominant pole.
-xaz1p  an    phi2rb gp    vdda sg13_lv_pmos w=0.8u  l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u $ Caz settles through it
-xaz1n  ap    phi2rb gn    vdda sg13_lv_pmos w=0.8u  l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u $
+xaz1p  an    phi2rb  gp    vdda sg13_lv_pmos w=0.8u  l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u $ Caz settles through it
+xaz1n  ap    phi2rb  gn    vdda sg13_lv_pmos w=0.8u  l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u $
 
 * ------------------------------------------------------------------------------
 * Preamplifier, second stage
@@ -62,8 +64,8 @@ xms2   cm2   vbn   vssa  vssa sg13_lv_nmos w=0.7u  l=2.5u  as=0.238p ad=0.238p p
 xcf2p  prn   cm2   cap_cmim w=2.6u l=2.6u                                                        $ 10 fF
 xcf2n  prp   cm2   cap_cmim w=2.6u l=2.6u                                                        $
 
-xaz2p  prn   phi2rb hp    vdda sg13_lv_pmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u $ Cc2 settles through it
-xaz2n  prp   phi2rb hn    vdda sg13_lv_pmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u $
+xaz2p  prn   phi2rb  hp    vdda sg13_lv_pmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u $ Cc2 settles through it
+xaz2n  prp   phi2rb  hn    vdda sg13_lv_pmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u $
 
 * ------------------------------------------------------------------------------
 * StrongARM latch

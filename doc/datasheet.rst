@@ -66,17 +66,18 @@ VDDD, VSSD     supply     1.2 V digital, DWA logic and the DAC unit inverters
 One cycle is 25 ns. The clock generator makes the phases below from CLK, each with an
 active-low complement except phi2d.
 
-======  ============================  ======================  ==========================
-Phase   Rises                         Falls                   Drives
-======  ============================  ======================  ==========================
-phi1    0.4 ns after phi2d falls      half period             top plates to VCMI
-phi1d   with phi1                     0.3 ns after phi1       bottom-plate input switches
-latch   when phi1d falls              when phi1 rises         StrongARM latches
-phi2    0.4 ns after phi1d falls      end of cycle            integration
-phi2r   latch + 1.6 to 2.4 ns         with phi2               summer reset, auto-zero
-phi2v   latch + 2.1 to 3.0 ns         with phi2               DAC reference drivers
-phi2d   with phi2                     0.3 ns after phi2       DWA pointer and DOUT
-======  ============================  ======================  ==========================
+======  ============================  =======================  ==========================
+Phase   Rises                         Falls                    Drives
+======  ============================  =======================  ==========================
+phi1    0.4 ns after phi2d falls      half period              top plates to VCMI
+phi1d   with phi1                     0.3 ns after phi1        bottom-plate input switches
+latch   when phi1d falls              when phi1 rises          StrongARM latches
+phi2    0.4 ns after phi1d falls      end of cycle             integration
+phi2r   latch + 1.6 to 2.4 ns         with phi2                summer reset, auto-zero
+phi2rd  phi2r + 0.12 to 0.31 ns       phi2r + 0.35 to 0.77 ns  comparator input and taps
+phi2v   latch + 2.1 to 3.0 ns         with phi2                DAC reference drivers
+phi2d   with phi2                     0.3 ns after phi2        DWA pointer and DOUT
+======  ============================  =======================  ==========================
 
 4. Blocks
 =========
@@ -88,7 +89,7 @@ devices and its VDDA current at the typical corner, from its own bench.
 ==================  ===================================================  ======  ========  ========
 Cell                Function                                             MOS     Passive   VDDA uA
 ==================  ===================================================  ======  ========  ========
-clockgen            CLK to seven phases and complements                  78      6         87
+clockgen            CLK to eight phases and complements                  88      8         96
 bootstrap           constant-Vgs gate for 9 input switches (x2)          12      2         5
 integrator1_array   8 DAC units with drivers, Ci1, top plates, Cg        120     34        0
 ota1                folded cascode, PMOS input, SC CMFB, IBIAS diode     31      4         427
@@ -99,7 +100,7 @@ ladder              rppd string with 7 decoupled taps                    0      
 comparator          two auto-zeroed stages, StrongARM, SR latch (x7)     47      12        19
 ==================  ===================================================  ======  ========  ========
 
-The analog top holds 644 transistors. The clock generator (78 against about 70), the
+The analog top holds 654 transistors. The clock generator (88 against about 70), the
 comparator (47 against about 30) and the ladder (15 against about 10) are over their
 device budgets. The comparator's input and tap switches are transmission gates, and each
 of its two preamplifier stages has PMOS current-source loads and its own auto-zero loop,
@@ -133,18 +134,21 @@ OTA1's open-loop response on the extracted layout at typical and 27 C is shown b
 The comparator figures below come from the comparator bench (three comparators on the
 real ladder) and the comparator loop bench, each run with signoff sim at each corner. The
 threshold sigma comes from make sigma, 30 fixed-seed mismatch samples of the comparator
-bench at each corner (signoff run of benches/quantizer.toml, SIGNOFF PASS).
+bench at each corner (signoff run of benches/quantizer.toml, SIGNOFF PASS). The sigma
+rows and the typical and slow_cold currents come from the netlist before the input and
+tap switches moved to phi2rd and have not been rerun since. The other rows, and the
+fast_hot current (21.3 uA again), come from the netlist with phi2rd.
 
 =========================================  =========  ==========  =========
 Comparator figure                          typical    slow_cold   fast_hot
 =========================================  =========  ==========  =========
-Decision at 1 mV (ns)                      0.35       0.63        0.25
-Preamplifier gain, summing node to latch   29.0       38.0        17.2
-Threshold history (mV)                     0.11       0.91        0.06
+Decision at 1 mV (ns)                      0.35       0.62        0.25
+Preamplifier gain, summing node to latch   29.0       38.2        17.3
+Threshold history (mV)                     0.18       0.69        0.12
 Threshold sigma, t1 (mV)                   0.62       0.53        0.96
 Threshold sigma, t3 (mV)                   0.66       0.47        1.05
 Threshold sigma, -t3 (mV)                  0.84       0.64        1.30
-Input settling at the latch edge (mV)      0.003      0.040       0.001
+Input settling at the latch edge (mV)      0.002      0.029       0.001
 Load per side on the summer (fF)           11.7       11.4        11.1
 Auto-zero loop phase margin (deg)          94.4       90.9        98.4
 Current (uA)                               19.3       17.5        21.3

@@ -635,27 +635,47 @@ mode at 0.72 V. With the input and tap switches on a copy of phi2r delayed by 10
 and 500 ps, the t3 offset fell to 1.63, 1.38 and 0.50 mV. The fix is a delayed phase for
 the input and tap switches from the clock generator, so that the gate side opens first.
 
-The fix was built on a side branch on top of commit 4e19cf2, which is not kept in the
-repository, so it must be rebuilt from this description:
-phi2rd and phi2rdb follow phi2r with 0.50, 0.64 and 0.41 ns on its falling edge
-(typical, slow_cold, fast_hot) and 0.11 to 0.24 ns on its rising edge, for 9 more
-transistors in the clock generator. The following
-table gives the comparator bench (signoff sim) before and after.
+The fix is now in the main netlist. The clock generator makes phi2rd and phi2rdb, and
+the comparator's input and tap switches move to them while its auto-zero switches stay
+on phi2rb. phi2rd is the NAND of phi2rb and a copy of phi2rb whose rising edge is held
+back by a 22 um rppd into a 15 fF cap_cmim and sharpened by an inverter, so only the
+falling edge of phi2rd is delayed. This costs 10 transistors, a resistor and a capacitor.
+The following table gives the clock generator bench for the new phase.
+
+==============================  ==========  ==========  ==========
+Figure                          typical     slow_cold   fast_hot
+==============================  ==========  ==========  ==========
+phi2rd fall after phi2r (ns)    0.49        0.77        0.35
+phi2rd rise after phi2r (ns)    0.18        0.31        0.12
+phi2rd fall after phi2rb (ns)   0.40        0.61        0.29
+phi2rd, phi2rdb edges (ps)      98          142         79
+==============================  ==========  ==========  ==========
+
+The falling delay spreads further over the corners than the 0.41 to 0.64 ns first
+planned, because the rppd is higher and the inverters are slower at slow_cold. Even
+there phi2rd falls about 0.5 ns before phi1 rises (0.47 ns of phi2d lag and 0.78 ns of
+non-overlap after phi2 falls, from the same bench). The comparator bench drives phi2rd from its own
+pulse sources with the typical delays (0.50 ns on the falling edge, 0.18 ns on the
+rising edge) at every corner, because the corners carry no parameter for them. The
+following table gives the comparator bench before and after the change, from
+``nice -n 19 signoff sim signoff/shevra.toml comparator --corner C``, before the change
+at commit e35c378 and after it.
 
 ==================  ==================  ==================  ==================
 Figure              typical             slow_cold           fast_hot
 ==================  ==================  ==================  ==================
-offset_mv (t1)      0.96 to 0.17        1.05 to 0.13        0.71 to 0.11
+offset_mv (t1)      0.96 to 0.19        1.05 to 0.13        0.71 to 0.11
 offset_t3_mv        2.82 to 0.50        2.93 to 0.41        2.15 to 0.32
-history_mv          0.11 to 0.19        0.91 to 0.75        0.06 to 0.12
+history_mv          0.11 to 0.18        0.91 to 0.69        0.06 to 0.12
 decision_ns         0.35 to 0.35        0.63 to 0.62        0.25 to 0.25
+preamp_gain         29.0 to 29.0        38.0 to 38.2        17.2 to 17.3
 ==================  ==================  ==================  ==================
 
-The rise of the history at typical and fast_hot is not explained. The fix is not in the
-netlist of the main line yet, because the accuracy study (1.9) must rerun on any change
-of the analog netlist and the new edge near the CLK rise has not been through the
-robustness run. The CI run of commit 652e1a5 counted 42, 0 and 54 disagreeing
-decisions at typical, slow_cold and fast_hot.
+The comparator_loop bench gave the same figures before and after at all three corners,
+because it holds every switch static. The rise of the history at typical and fast_hot is
+not explained. The accuracy study (1.9), the robustness run and the whole-modulator
+benches have not been rerun on this netlist. The CI run of commit 652e1a5 counted 42, 0
+and 54 disagreeing decisions at typical, slow_cold and fast_hot before the change.
 
 1.19 Pending row of the stretch SNDR
 ------------------------------------

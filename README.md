@@ -13,7 +13,7 @@ VIN --> bootstrap --> integrator1 --x1--> integrator2 --x2--> summer --> 7 compa
                          ^  (8-unit DAC        |                  ^  (rppd ladder)             (VDDD)           |
                          |   = sampling caps)  +---- Cff1 --------+                                             |
                          +--------------------------------------------------------------------------------------+
-CLK --> clock generator --> phi1 phi1d latch phi2 phi2r phi2v phi2d
+CLK --> clock generator --> phi1 phi1d latch phi2 phi2r phi2rd phi2v phi2d
 ```
 
 ## Results
@@ -39,7 +39,7 @@ gave the same spurs as the CI run.
 | Late decisions and late DAC unit changes | none | 0 and 0 at all three corners | CI run, schematic |
 | x1 and x2 peak | | 0.239 and 0.169 V (typical), 0.242 and 0.112 V (slow_cold), 0.250 and 0.185 V (fast_hot) | CI run, schematic |
 | x1 and x2 movement over the last ns of phase 2 | | 0.07 and 0.02 mV (typical), 0.68 and 2.27 mV (slow_cold), 0.53 and 0.02 mV (fast_hot) | CI run, schematic |
-| Comparator decisions that disagree with the summing node by over a fifth of a step | | 42, 0 and 54 of about 7600 (typical, slow_cold, fast_hot) | CI run, schematic |
+| Comparator decisions that disagree with the summing node by over a fifth of a step | | 42, 0 and 54 of about 7600 (typical, slow_cold, fast_hot) | CI run, schematic, before the comparator moved to phi2rd |
 | Ripple spur, 10 mVpp at 1.1 MHz on VDDA | at most -55 dBFS | -62.59 and -72.62 (typical), -61.98 and -73.55 (slow_cold), -78.77 and -65.02 (fast_hot) | CI run, schematic with mismatch |
 | Whole-modulator runs at 45% CLK duty, slow_cold | at most -40 dBc | -63.18 dBc, no late decision or unit change, x1 and x2 movement 0.42 and 1.45 mV | make duty45 at commit 339db30, schematic |
 | Whole modulator at ss, 1.08 V, 85 C (crossed corner) | at most -40 dBc | -60.75 dBc, x1 peak 0.238 V | make tran CORNER=ss VDD=1.08 TEMP=85 at commit 339db30, schematic |
@@ -47,9 +47,9 @@ gave the same spurs as the CI run.
 | Start-up settling after 90% supply | at most 2 us | 0.106, 0.107, 0.106 us (typical, slow_cold, fast_hot) | CI run, schematic |
 | OTA1 UGF, 3 corners x 3 temperatures | at least 200 MHz | 316.9 to 523.0 MHz | earlier CI run of signoff/ota1.toml, extracted |
 | OTA1 phase margin | at least 60 deg | 70.5 deg worst | signoff sim of the ota1 bench, extracted |
-| Comparator decision at 1 mV | at most 1 ns | 0.35, 0.63, 0.25 ns (typical, slow_cold, fast_hot) | signoff sim comparator, schematic; 0.631 ns worst in the CI run |
-| Comparator preamplifier gain | at least 15 | 29.0, 38.0, 17.2 | signoff sim comparator, schematic |
-| Comparator threshold sigma, t1, t3 and -t3, 30 samples | at most 1.7 mV | 0.47 to 1.30 mV, worst -t3 at fast_hot | make sigma (signoff run of benches/quantizer.toml), schematic |
+| Comparator decision at 1 mV | at most 1 ns | 0.35, 0.62, 0.25 ns (typical, slow_cold, fast_hot) | signoff sim comparator, schematic, with phi2rd; 0.631 ns worst in the CI run before phi2rd |
+| Comparator preamplifier gain | at least 15 | 29.0, 38.2, 17.3 | signoff sim comparator, schematic, with phi2rd |
+| Comparator threshold sigma, t1, t3 and -t3, 30 samples | at most 1.7 mV | 0.47 to 1.30 mV, worst -t3 at fast_hot | make sigma (signoff run of benches/quantizer.toml), schematic, before phi2rd, not rerun |
 | Comparator load on the summer | at most 15 fF a side | 11.7, 11.4, 11.1 fF | signoff sim comparator_loop, schematic |
 | Auto-zero loop phase margin | at least 45 deg | 94.4, 90.9, 98.4 deg | signoff sim comparator_loop, schematic |
 | Bootstrap junction forward bias | at most 200 mV | 52, 72, 65 mV | switch bench, schematic |
