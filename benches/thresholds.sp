@@ -15,6 +15,11 @@ Seven effective quantizer thresholds for the model
 .param tlatr   = 12.9n
 .param tphi2up = 13.3n
 .param tphi2r  = 14.4n
+
+* phi2rd lags phi2r as the clock generator's typical figures, at every corner,
+* because the corners give no parameter for it.
+.param trdfall = 0.50n
+.param trdrise = 0.18n
 .param tstrobe = 16.9n
 
 * ------------------------------------------------------------------------------
@@ -68,8 +73,12 @@ vlatb   latbs   0 pulse({vdd} 0 {tzero+tlatr-tedge/2} {tedge} {tedge} {tcyc-tlat
 vphi1d  phi1ds  0 pulse(0 {vdd} {tzero+tphi1r-tedge/2} {tedge} {tedge} {tlatr-tphi1r-tedge} {tcyc})
 vphi1db phi1dbs 0 pulse({vdd} 0 {tzero+tphi1r-tedge/2} {tedge} {tedge} {tlatr-tphi1r-tedge} {tcyc})
 vboot   boots   0 pulse(0 {vdd+0.6} {tzero+tphi1r-tedge/2} {tedge} {tedge} {tlatr-tphi1r-tedge} {tcyc})
+vphi2rd  phi2rds  0 pulse({vdd} 0 {tzero+tphi2f+trdfall-tedge/2} {tedge} {tedge} {tphi2r+trdrise-tphi2f-trdfall-tedge} {tcyc})
+vphi2rdb phi2rdbs 0 pulse(0 {vdd} {tzero+tphi2f+trdfall-tedge/2} {tedge} {tedge} {tphi2r+trdrise-tphi2f-trdfall-tedge} {tcyc})
 rphi2r  phi2rs  phi2r  100
 rphi2rb phi2rbs phi2rb 100
+rphi2rd  phi2rds  phi2rd  100
+rphi2rdb phi2rdbs phi2rdb 100
 rlat    lats    latch  100
 rlatb   latbs   latchb 100
 rphi1d  phi1ds  phi1d  100
@@ -94,7 +103,8 @@ rx1p  x1ps x1p 100
 rx1n  x1ns x1n 100
 
 xsum  vinp vinn gatep gaten x1p x1n x2p x2n sump sumn vcm phi1d phi1db phi2r phi2rb vdda vssa summer
-xq    sump sumn vrefp vrefn t6 t5 t4 t3 t2 t1 t0 vbn phi2r phi2rb latch latchb vdda vssa quantizer
+xq    sump sumn vrefp vrefn t6 t5 t4 t3 t2 t1 t0 vbn phi2rd phi2rdb phi2rb latch latchb vdda vssa
++ quantizer
 ct6   t6 0 5f
 ct5   t5 0 5f
 ct4   t4 0 5f
