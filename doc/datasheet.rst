@@ -193,17 +193,19 @@ There are no guard rings or density fill yet, and antenna rules are not run.
 7. Results
 ==========
 
-The whole-modulator figures below come from schematic simulation of the repaired netlist
-in the clean-clone CI run at commit 652e1a5, with the trapezoidal method and the step
-guard. The block figures come from the same run or from the block benches run with
-signoff sim at each corner.
+The residual, power and late-decision figures below come from schematic simulation of
+the modulator bench at the three corners at commit f845a4c (signoff sim), with the
+trapezoidal method and the step guard. The ripple and start-up figures come from the
+clean-clone CI run at commit 652e1a5, before the comparators' input and tap switches
+moved to phi2rd. The block figures come from the block benches run with signoff sim at
+each corner.
 
 ===========================================  ===============  ==========================
 Figure                                       Limit            Result
 ===========================================  ===============  ==========================
-Residual, -1 dBFS at 0.156 MHz, typical      <= -45 dBc       -63.15 dBc
-Residual, slow_cold and fast_hot             <= -40 dBc       -62.06 and -64.02 dBc
-Analog-supply power, typical                 <= 3 mW          0.938 mW
+Residual, -1 dBFS at 0.156 MHz, typical      <= -45 dBc       -65.01 dBc
+Residual, slow_cold and fast_hot             <= -40 dBc       -64.42 and -63.04 dBc
+Analog-supply power, typical                 <= 3 mW          0.943 mW
 Late decisions, every corner                 0                0
 OTA1 UGF, every corner and temperature       >= 200 MHz       316.9 to 523.0 MHz
                                                               (extracted)
@@ -228,7 +230,25 @@ The DWA figures come from signoff sim of the dwa and flow benches at commit 934e
 The flow bench runs the kit's stock OpenROAD flow on sg13g2_stdcell with the slow and
 fast Liberty, and its worst setup path is T to POS, 1.29 ns against the 1.5 ns bound.
 
-The output spectrum of the first circuit's whole run is shown below. The tone sits at -1 dBFS and
+Power per supply, reference currents and the untrimmed offset are given below for the
+same modulator runs (-1 dBFS tone, mean over the converting part of both segments). A
+negative current is sunk by the pin.
+
+===================================  ===========  ===========  ===========
+Figure                               typical      slow_cold    fast_hot
+===================================  ===========  ===========  ===========
+VDDA power (mW)                      0.943        0.752        1.153
+VDDD power (uW)                      2.2          1.7          2.7
+VREFP current (uA)                   30.87        29.75        32.12
+VREFN current (uA)                   -29.39       -28.33       -30.68
+VCM current (uA)                     0.08         0.14         0.13
+Untrimmed input offset (mV)          0.011        0.016        0.029
+===================================  ===========  ===========  ===========
+
+The operating range is the locked corners: 1.08 to 1.32 V on both supplies, -20 to
+85 C, and the ss, tt and ff models with worst-case, typical and best-case passives.
+
+The output spectrum of the typical modulator run at commit f845a4c (both segments) is shown below. The tone sits at -1 dBFS and
 the quantization noise rises at 40 dB a decade above the band edge (dashed).
 
 .. image:: output_spectrum.png
@@ -250,10 +270,11 @@ notes 1.9). Its bound on the comparator timing is missed by every setting. At th
 setting the robustness run's 12 segments of 550 cycles and every other whole-modulator
 run made so far finished; without the guard the same method stopped at both corners of
 the study. A whole-modulator cycle costs about 7.7 s of CPU, against a 2.5 s aim, because
-each of the 644 transistors costs about 15 us of PSP103 evaluation per Newton iteration
-(design notes 1.16). The outer comparator
-thresholds sit 5 to 11 mV outside their taps, because the tap switches open before the
-auto-zero switches (design notes 1.18). The model's agreement with the transistors is
+each of the 654 transistors costs about 15 us of PSP103 evaluation per Newton iteration
+(design notes 1.16). With the input and tap switches on phi2rd, 18 of about 7600
+decisions at slow_cold still disagree with the summing node by over a fifth of a step,
+for a reason not found yet, and the accuracy study and the robustness run have not been
+rerun on that netlist (design notes 1.18). The model's agreement with the transistors is
 not built, and the whole-modulator runs still take their bridge delays from a quick
 synthesis rather than from the routed netlist of the flow bench. Every open item stands
 in the project's pending list with its reason.

@@ -673,9 +673,28 @@ preamp_gain         29.0 to 29.0        38.0 to 38.2        17.2 to 17.3
 
 The comparator_loop bench gave the same figures before and after at all three corners,
 because it holds every switch static. The rise of the history at typical and fast_hot is
-not explained. The accuracy study (1.9), the robustness run and the whole-modulator
-benches have not been rerun on this netlist. The CI run of commit 652e1a5 counted 42, 0
-and 54 disagreeing decisions at typical, slow_cold and fast_hot before the change.
+not explained. The CI run of commit 652e1a5 counted 42, 0 and 54 disagreeing decisions
+at typical, slow_cold and fast_hot before the change.
+
+The modulator bench then ran on this netlist at the three corners (signoff sim of the
+modulator bench at commit f845a4c, six segments of 550 cycles at once at the sign-off
+setting). All six finished. The following table compares them with the CI run of commit
+652e1a5 on the netlist before the change.
+
+===========================  ========================  ========================  ========================
+Figure                       typical                   slow_cold                 fast_hot
+===========================  ========================  ========================  ========================
+residual_dbc                 -63.15 to -65.01          -62.06 to -64.42          -64.02 to -63.04
+summer_disagreements         42 to 0                   0 to 18                   54 to 0
+late decisions, unit changes 0 and 0                   0 and 0                   0 and 0
+x1_peak_v                    0.239 to 0.289            0.242 to 0.260            0.250 to 0.253
+vdda_mw                      0.938 to 0.943            0.748 to 0.752            1.146 to 1.153
+cpu_s_per_cycle, after       7.49                      7.45                      7.40
+===========================  ========================  ========================  ========================
+
+Every run of the CI run of 652e1a5 cost 7.6 to 7.9 s of CPU a cycle. The 18 disagreements at slow_cold are not explained. The accuracy study (1.9) and the
+robustness run have not been rerun on this netlist, so the phase joins the main netlist
+on the evidence of these six segments and of the block benches.
 
 1.19 Pending row of the stretch SNDR
 ------------------------------------

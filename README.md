@@ -29,17 +29,23 @@ project's own key. "Earlier CI run" is the clean-clone run at commit 83aacc6. A 
 clean-clone run at commit ddbf8ab passed pytest, ota1 and integrator1_array and was
 stopped 66 minutes into shevra, because the machine ran a fifth slower then and the
 modulator records could not end inside their limit (design notes 1.8); its ripple runs
-gave the same spurs as the CI run.
+gave the same spurs as the CI run. "phi2rd runs" are signoff sim runs of the modulator
+bench at the three corners at commit f845a4c, after the comparators' input and tap
+switches moved to the delayed phase phi2rd; the ripple and start-up figures come from the
+CI run, before that change.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| Sine-fit residual, -1 dBFS, 0.156 MHz, typical | at most -45 dBc | -63.15 dBc (segments -62.26 and -64.28) | CI run, schematic |
-| Sine-fit residual, slow_cold and fast_hot | at most -40 dBc | -62.06 dBc (segments -63.59 and -60.93) and -64.02 dBc (segments -63.34 and -64.83) | CI run, schematic |
-| Analog-supply power | at most 3 mW at typical | 0.938 mW (0.748 and 1.146 mW at slow_cold and fast_hot) | CI run, schematic |
-| Late decisions and late DAC unit changes | none | 0 and 0 at all three corners | CI run, schematic |
-| x1 and x2 peak | | 0.239 and 0.169 V (typical), 0.242 and 0.112 V (slow_cold), 0.250 and 0.185 V (fast_hot) | CI run, schematic |
-| x1 and x2 movement over the last ns of phase 2 | | 0.07 and 0.02 mV (typical), 0.68 and 2.27 mV (slow_cold), 0.53 and 0.02 mV (fast_hot) | CI run, schematic |
-| Comparator decisions that disagree with the summing node by over a fifth of a step | | 42, 0 and 54 of about 7600 (typical, slow_cold, fast_hot) | CI run, schematic, before the comparator moved to phi2rd |
+| Sine-fit residual, -1 dBFS, 0.156 MHz, typical | at most -45 dBc | -65.01 dBc (segments -66.37 and -63.97) | phi2rd runs, schematic |
+| Sine-fit residual, slow_cold and fast_hot | at most -40 dBc | -64.42 dBc (segments -65.08 and -63.85) and -63.04 dBc (segments -62.62 and -63.50) | phi2rd runs, schematic |
+| Analog-supply power | at most 3 mW at typical | 0.943 mW (0.752 and 1.153 mW at slow_cold and fast_hot) | phi2rd runs, schematic |
+| Digital-supply power (DAC unit inverters) | | 2.2, 1.7, 2.7 uW | phi2rd runs, schematic |
+| Mean current delivered by VREFP, VREFN and VCM | | 30.87, -29.39, 0.08 uA (typical); 29.75, -28.33, 0.14 uA (slow_cold); 32.12, -30.68, 0.13 uA (fast_hot) | phi2rd runs, schematic |
+| Untrimmed input offset, from the sine fit | | 0.011, 0.016, 0.029 mV | phi2rd runs, schematic |
+| Late decisions and late DAC unit changes | none | 0 and 0 at all three corners | phi2rd runs, schematic |
+| x1 and x2 peak | | 0.289 and 0.127 V (typical), 0.260 and 0.118 V (slow_cold), 0.253 and 0.142 V (fast_hot) | phi2rd runs, schematic |
+| x1 and x2 movement over the last ns of phase 2 | | 0.09 and 0.01 mV (typical), 0.77 and 2.24 mV (slow_cold), 0.54 and 0.01 mV (fast_hot) | phi2rd runs, schematic |
+| Comparator decisions that disagree with the summing node by over a fifth of a step | | 0, 18 and 0 of about 7600 (typical, slow_cold, fast_hot); 42, 0 and 54 before phi2rd | phi2rd runs; CI run before phi2rd; schematic |
 | Ripple spur, 10 mVpp at 1.1 MHz on VDDA | at most -55 dBFS | -62.59 and -72.62 (typical), -61.98 and -73.55 (slow_cold), -78.77 and -65.02 (fast_hot) | CI run, schematic with mismatch |
 | Whole-modulator runs at 45% CLK duty, slow_cold | at most -40 dBc | -63.18 dBc, no late decision or unit change, x1 and x2 movement 0.42 and 1.45 mV | make duty45 at commit 339db30, schematic |
 | Whole modulator at ss, 1.08 V, 85 C (crossed corner) | at most -40 dBc | -60.75 dBc, x1 peak 0.238 V | make tran CORNER=ss VDD=1.08 TEMP=85 at commit 339db30, schematic |
@@ -61,13 +67,13 @@ gave the same spurs as the CI run.
 | DWA logic setup slack, routed, slow and fast Liberty, 5% derate | at least 0 ns | 0.215 ns (T to POS at slow, against the 1.5 ns bound) | signoff sim signoff/shevra.toml flow --corner typical (stock OpenROAD flow) |
 | DWA logic hold slack, same run | at least 0 ns | 0.259 ns (pointer register at fast) | signoff sim signoff/shevra.toml flow --corner typical (stock OpenROAD flow) |
 | DWA logic detailed-route violations, same run | 0 | 0 | signoff sim signoff/shevra.toml flow --corner typical (stock OpenROAD flow) |
-| Peak SNDR at -1 dBFS in 1.25 MHz, thermal noise from .noise (estimate), 2 mismatch samples | at least 60 dB (62 dB stretch) | 65.75 and 65.90 dB (typical), 65.87 and 66.09 dB (slow_cold), 65.11 and 65.36 dB (fast_hot) | signoff sim signoff/shevra.toml model --corner CORNER, model from schematic blocks |
+| Peak SNDR at -1 dBFS in 1.25 MHz, thermal noise from .noise (estimate), 2 mismatch samples | at least 60 dB (62 dB stretch) | 65.64 and 65.67 dB (typical), 66.06 and 66.41 dB (slow_cold), 65.28 and 65.41 dB (fast_hot) | signoff sim signoff/shevra.toml model --corner CORNER at commit c180f1f (with phi2rd), model from schematic blocks; 65.11 to 66.09 dB before phi2rd |
 | Peak SNDR, nominal typical parameters | | 65.88 dB with thermal noise, 66.80 dB without | make model (model/typical.args), model |
 | Ideal loop, 8 levels, all parameters ideal | about 67 dB (63.5 dB with both zeros at DC) | 67.36 dB (63.96 dB with Cg = 0) | model run with ideal parameters, model |
 | CPU of one model bench job | about 2 to 3 minutes aimed | 385 to 391 s (typical), 394 to 398 s (slow_cold), 343 to 352 s (fast_hot) | signoff sim, cpu_s of the model bench |
-| Model agreement | within 3 dB | model not built yet | |
+| Model agreement | within 3 dB | not measured: the modulator bench does not yet run the noise-free model | |
 
-The analog netlist holds 644 transistors. A typical-corner cycle costs 7.7 s of CPU in
+The analog netlist holds 654 transistors (644 before phi2rd). A typical-corner cycle costs 7.7 s of CPU in
 the CI run (7.6 to 7.9 s in every modulator and ripple run there), against the 2.5 s aim.
 The earlier gear setting cost 9.1 s in the earlier CI run. The main record is two 512-cycle segments
 (550 cycles each with 8 settling cycles and 30 cycles that fill the sinc3 window) and
