@@ -67,7 +67,7 @@ CI run, before that change.
 | DWA logic setup slack, routed, slow and fast Liberty, 5% derate | at least 0 ns | 0.215 ns (T to POS at slow, against the 1.5 ns bound) | signoff sim signoff/shevra.toml flow --corner typical (stock OpenROAD flow) |
 | DWA logic hold slack, same run | at least 0 ns | 0.259 ns (pointer register at fast) | signoff sim signoff/shevra.toml flow --corner typical (stock OpenROAD flow) |
 | DWA logic detailed-route violations, same run | 0 | 0 | signoff sim signoff/shevra.toml flow --corner typical (stock OpenROAD flow) |
-| Peak SNDR at -1 dBFS in 1.25 MHz, thermal noise from .noise (estimate), 2 mismatch samples | at least 60 dB (62 dB stretch) | 65.64 and 65.67 dB (typical), 66.06 and 66.41 dB (slow_cold), 65.28 and 65.41 dB (fast_hot) | signoff sim signoff/shevra.toml model --corner CORNER at commit c180f1f (with phi2rd), model from schematic blocks; 65.11 to 66.09 dB before phi2rd |
+| Peak SNDR at -1 dBFS in 1.25 MHz, thermal noise from .noise (estimate), 2 mismatch samples | at least 60 dB (62 dB stretch) | 65.64 and 65.67 dB (typical), 66.06 and 66.41 dB (slow_cold), 65.28 and 65.41 dB (fast_hot) | signoff sim signoff/shevra.toml model --corner CORNER with phi2rd (typical at commit c180f1f, slow_cold and fast_hot at 11e67ce, the same netlist), model from schematic blocks; 65.11 to 66.09 dB before phi2rd |
 | Peak SNDR, nominal typical parameters | | 65.88 dB with thermal noise, 66.80 dB without | make model (model/typical.args), model |
 | Ideal loop, 8 levels, all parameters ideal | about 67 dB (63.5 dB with both zeros at DC) | 67.36 dB (63.96 dB with Cg = 0) | model run with ideal parameters, model |
 | CPU of one model bench job | about 2 to 3 minutes aimed | 385 to 391 s (typical), 394 to 398 s (slow_cold), 343 to 352 s (fast_hot) | signoff sim, cpu_s of the model bench |
