@@ -706,3 +706,23 @@ row under which nothing fails must be removed. In the run of commit 83aacc6 the 
 did not trip this check, while other runs of that configuration had stopped. The row
 now stands in the pending list under the project's own key (sndr-peak-stretch), so it
 stays listed until the model gives it a figure.
+
+The model bench now gives the stretch row its figure (65.28 dB worst), so the
+project's own key is gone from the pending list.
+
+1.20 Threshold search of the model bench
+----------------------------------------
+
+The model bench finds each comparator's effective threshold by bisection in a transient
+deck (benches/thresholds.sp), with counter nodes that index the comparator and the
+step. Its first version tested those nodes for equality with whole numbers. Solver error
+left a node a little off its count, so a bisection sometimes did not step, which gave
+unbracketed thresholds at fast_hot and a stalled search at typical. The tests now allow
+half a count, and every model figure in the README comes from the fixed deck. The older
+quantizer deck of make sigma (benches/quantizer.sp) uses the same equality pattern; it
+was not changed or rerun, so its threshold sigmas may carry the same error.
+
+A model job costs 5.2 to 6.6 minutes of CPU, most of it in this deck. Run at niceness 19
+beside six modulator segments, both mismatch samples at slow_cold and fast_hot passed the
+bench's first 15-minute limit, so the bench now allows 30 minutes. At normal priority each
+job took about 6.5 minutes of wall time.
