@@ -196,8 +196,7 @@ There are no guard rings or density fill yet, and antenna rules are not run.
 The residual, power and late-decision figures below come from schematic simulation of
 the modulator bench at the three corners at commit f845a4c (signoff sim), with the
 trapezoidal method and the step guard. The ripple and start-up figures come from the
-clean-clone CI run at commit 652e1a5, before the comparators' input and tap switches
-moved to phi2rd. The block figures come from the block benches run with signoff sim at
+clean-clone CI run at commit 860501b, which gave the same modulator figures. The block figures come from the block benches run with signoff sim at
 each corner.
 
 ===========================================  ===============  ==========================
@@ -211,7 +210,7 @@ OTA1 UGF, every corner and temperature       >= 200 MHz       316.9 to 523.0 MHz
                                                               (extracted)
 OTA1 phase margin                            >= 60 deg        70.5 deg worst (extracted)
 OTA2 phase margin                            >= 60 deg        72.0 deg worst
-Ripple spur, 10 mVpp at 1.1 MHz              <= -55 dBFS      -61.98 dBFS worst
+Ripple spur, 10 mVpp at 1.1 MHz              <= -55 dBFS      -64.03 dBFS worst
                                                               (slow_cold sample 1),
                                                               all six runs
 Start-up settling                            <= 2 us          0.107 us worst

@@ -254,6 +254,15 @@ against 104.6 minutes at 9.0 s a cycle). The benches now run at those priorities
 the start-up bench, which waits behind the ripple runs at low priority, allows 80
 minutes. These are predictions of the model, not measurements.
 
+The clean-clone CI run of commit 860501b (empty HOME), with these priorities, the model
+bench and the 654-transistor netlist, passed in 5588 s. Its shevra spec check took 5502 s
+and its modulator segments 5362 to 5498 s, at 6.95 to 7.12 s of CPU a cycle (6.25 to 7.05
+s for the ripple runs). The sign-off command did not start the jobs in the
+configuration's order: the model jobs and block benches ran in the first minutes, and
+the ripple runs started about six minutes after the modulator segments. The margin to
+the modulator bench's 115-minute limit was about 23 minutes on this machine at its speed
+of that hour.
+
 1.9 Time step accuracy study
 ----------------------------
 

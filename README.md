@@ -29,7 +29,10 @@ project's own key. "Earlier CI run" is the clean-clone run at commit 83aacc6. A 
 clean-clone run at commit ddbf8ab passed pytest, ota1 and integrator1_array and was
 stopped 66 minutes into shevra, because the machine ran a fifth slower then and the
 modulator records could not end inside their limit (design notes 1.8); its ripple runs
-gave the same spurs as the CI run. "phi2rd runs" are signoff sim runs of the modulator
+gave the same spurs as the CI run. The clean-clone run of .ci/run at commit 860501b (empty HOME, "final CI run") passed in
+93 minutes (5588 s; shevra's spec check 5502 s), ending SIGNOFF OPEN for shevra with only
+the pending model agreement open; its modulator figures equal the phi2rd runs to the
+hundredth. "phi2rd runs" are signoff sim runs of the modulator
 bench at the three corners at commit f845a4c, after the comparators' input and tap
 switches moved to the delayed phase phi2rd; the ripple and start-up figures come from the
 CI run, before that change.
@@ -46,11 +49,11 @@ CI run, before that change.
 | x1 and x2 peak | | 0.289 and 0.127 V (typical), 0.260 and 0.118 V (slow_cold), 0.253 and 0.142 V (fast_hot) | phi2rd runs, schematic |
 | x1 and x2 movement over the last ns of phase 2 | | 0.09 and 0.01 mV (typical), 0.77 and 2.24 mV (slow_cold), 0.54 and 0.01 mV (fast_hot) | phi2rd runs, schematic |
 | Comparator decisions that disagree with the summing node by over a fifth of a step | | 0, 18 and 0 of about 7600 (typical, slow_cold, fast_hot); 42, 0 and 54 before phi2rd | phi2rd runs; CI run before phi2rd; schematic |
-| Ripple spur, 10 mVpp at 1.1 MHz on VDDA | at most -55 dBFS | -62.59 and -72.62 (typical), -61.98 and -73.55 (slow_cold), -78.77 and -65.02 (fast_hot) | CI run, schematic with mismatch |
+| Ripple spur, 10 mVpp at 1.1 MHz on VDDA | at most -55 dBFS | -75.36 and -73.20 (typical), -64.03 and -71.71 (slow_cold), -83.80 and -81.36 (fast_hot) | final CI run, with phi2rd, schematic with mismatch |
 | Whole-modulator runs at 45% CLK duty, slow_cold | at most -40 dBc | -63.18 dBc, no late decision or unit change, x1 and x2 movement 0.42 and 1.45 mV | make duty45 at commit 339db30, schematic |
 | Whole modulator at ss, 1.08 V, 85 C (crossed corner) | at most -40 dBc | -60.75 dBc, x1 peak 0.238 V | make tran CORNER=ss VDD=1.08 TEMP=85 at commit 339db30, schematic |
 | Robustness run, 12 segments of 550 cycles at the sign-off setting | every run finishes | 0 stops; residual -66.77 to -60.65 dBc | make robust (slow_cold and fast_hot at commit 652e1a5, typical 2 and 3 at 88ff882), typical 0 and 1 as the CI run's record |
-| Start-up settling after 90% supply | at most 2 us | 0.106, 0.107, 0.106 us (typical, slow_cold, fast_hot) | CI run, schematic |
+| Start-up settling after 90% supply | at most 2 us | 0.106, 0.107, 0.106 us (typical, slow_cold, fast_hot) | final CI run, with phi2rd, schematic |
 | OTA1 UGF, 3 corners x 3 temperatures | at least 200 MHz | 316.9 to 523.0 MHz | earlier CI run of signoff/ota1.toml, extracted |
 | OTA1 phase margin | at least 60 deg | 70.5 deg worst | signoff sim of the ota1 bench, extracted |
 | Comparator decision at 1 mV | at most 1 ns | 0.35, 0.62, 0.25 ns (typical, slow_cold, fast_hot) | signoff sim comparator, schematic, with phi2rd; 0.631 ns worst in the CI run before phi2rd |
