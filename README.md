@@ -35,7 +35,7 @@ the pending model agreement open; its modulator figures equal the phi2rd runs to
 hundredth. "phi2rd runs" are signoff sim runs of the modulator
 bench at the three corners at commit f845a4c, after the comparators' input and tap
 switches moved to the delayed phase phi2rd; the ripple and start-up figures come from the
-CI run, before that change.
+final CI run.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
