@@ -52,9 +52,8 @@ def simulate(folder, name, title, body, env, transient_start=False):
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=path, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (path / "run.log").write_text(log)
-    problems = [line for line in log.splitlines()
-                if line.lower().startswith("error") or "timestep too small" in line.lower()
-                or "failed" in line.lower()]
+    problems = bench.log_problems(name, log) + [f"{name}: {line.strip()}" for line in log.splitlines()
+                                                if "failed" in line.lower()]
     if transient_start and "Transient op finished successfully" in log:
         problems = [line for line in problems if not any(step in line for step in OPERATING_POINT_STEPS)]
     if result.returncode != 0 or problems:
