@@ -108,8 +108,10 @@ which is what its gain of at least 15 at fast_hot costs. The DAC reference drive
 clock devices (phi2v, phi2vb) sit next to the plate, and their data inputs come from one
 VDDD inverter per POS and NEG line.
 
-The OTA figures below are open loop with the integrating-phase load and the CMFB at its
-settled point, from the ota1 and ota2 benches at -20, 27 and 85 C.
+The OTA figures below are open loop with the CMFB at its settled point and an estimated
+integrating-phase load (typed capacitors for the array and about 30 fF of wiring a node),
+from the ota1 and ota2 benches on the schematics at -20, 27 and 85 C. The drawn array's
+wiring, which that load leaves out, lowers OTA1's UGF and raises its phase margin.
 
 ==========  =========  ===========  ==========  ===========
 OTA         Corner     UGF (MHz)    PM (deg)    Gain (dB)
@@ -125,9 +127,11 @@ ota2        fast_hot   391 to 492   72.0        45.5 to 47.9
 The DC gain misses its 45 dB design target at ss and 85 C (44.7 dB at 1.08 V), a case
 between the locked corners.
 
-OTA1's open-loop response on the extracted layout at typical and 27 C is shown below
-(signoff run of signoff/ota1.toml at commit 4334f69, replotted by doc/plot_ota1.py): UGF
-409 MHz and phase margin 72.5 deg, as the bench printed.
+OTA1's open-loop response, extracted OTA1 with the bench's estimated array load, at
+typical and 27 C is shown below (signoff run of signoff/ota1.toml at commit 4334f69,
+replotted by doc/plot_ota1.py): UGF 409 MHz and phase margin 72.5 deg, as the bench
+printed. The drawn array's wiring, which that load leaves out, lowers the UGF and raises
+the phase margin.
 
 .. image:: ota1_open_loop.png
 
@@ -207,8 +211,11 @@ Residual, slow_cold and fast_hot             <= -40 dBc       -64.42 and -63.04 
 Analog-supply power, typical                 <= 3 mW          0.943 mW
 Late decisions, every corner                 0                0
 OTA1 UGF, every corner and temperature       >= 200 MHz       316.9 to 523.0 MHz
-                                                              (extracted)
-OTA1 phase margin                            >= 60 deg        70.5 deg worst (extracted)
+                                                              (extracted OTA1, estimated
+                                                              array load)
+OTA1 phase margin                            >= 60 deg        70.5 deg worst
+                                                              (extracted OTA1, estimated
+                                                              array load)
 OTA2 phase margin                            >= 60 deg        72.0 deg worst
 Ripple spur, 10 mVpp at 1.1 MHz              <= -55 dBFS      -64.03 dBFS worst
                                                               (slow_cold sample 1),
@@ -233,16 +240,19 @@ Power per supply, reference currents and the untrimmed offset are given below fo
 same modulator runs (-1 dBFS tone, mean over the converting part of both segments). A
 negative current is sunk by the pin.
 
-===================================  ===========  ===========  ===========
-Figure                               typical      slow_cold    fast_hot
-===================================  ===========  ===========  ===========
-VDDA power (mW)                      0.943        0.752        1.153
-VDDD power (uW)                      2.2          1.7          2.7
-VREFP current (uA)                   30.87        29.75        32.12
-VREFN current (uA)                   -29.39       -28.33       -30.68
-VCM current (uA)                     0.08         0.14         0.13
-Untrimmed input offset (mV)          0.011        0.016        0.029
-===================================  ===========  ===========  ===========
+============================================  ===========  ===========  ===========
+Figure                                        typical      slow_cold    fast_hot
+============================================  ===========  ===========  ===========
+VDDA power (mW)                               0.943        0.752        1.153
+VDDD power (uW)                               2.2          1.7          2.7
+VREFP current (uA)                            30.87        29.75        32.12
+VREFN current (uA)                            -29.39       -28.33       -30.68
+VCM current (uA)                              0.08         0.14         0.13
+Untrimmed input offset, schematic array (mV)  0.011        0.016        0.029
+============================================  ===========  ===========  ===========
+
+The offset row is the schematic array's with nominal devices; the drawn array's unequal P
+and N wiring adds a larger systematic offset that it does not include.
 
 The operating range is the locked corners: 1.08 to 1.32 V on both supplies, -20 to
 85 C, and the ss, tt and ff models with worst-case, typical and best-case passives.

@@ -314,4 +314,10 @@ cause, and a figure printed by a bench at every corner covers it.
        moved -0.08, -0.82 and -0.02 mV (an earlier cell, not rerun).
      - quantizer deck (make quantizer) summer_gain and vbn_effect_mv; comparator bench
        threshold_mv.
+   * - R12
+     - Documents gave OTA1 UGF, phase margin and untrimmed offset as the drawn core's.
+     - minor
+     - Labelled as extracted OTA1 with an estimated array load, and as the schematic
+       array's offset.
+     - Documents only; no run.
 

@@ -44,7 +44,7 @@ final CI run.
 | Analog-supply power | at most 3 mW at typical | 0.943 mW (0.752 and 1.153 mW at slow_cold and fast_hot) | phi2rd runs, schematic |
 | Digital-supply power (DAC unit inverters) | | 2.2, 1.7, 2.7 uW | phi2rd runs, schematic |
 | Mean current delivered by VREFP, VREFN and VCM | | 30.87, -29.39, 0.08 uA (typical); 29.75, -28.33, 0.14 uA (slow_cold); 32.12, -30.68, 0.13 uA (fast_hot) | phi2rd runs, schematic |
-| Untrimmed input offset, from the sine fit | | 0.011, 0.016, 0.029 mV | phi2rd runs, schematic |
+| Untrimmed input offset, from the sine fit, schematic array | | 0.011, 0.016, 0.029 mV | phi2rd runs, schematic, nominal devices |
 | Late decisions and late DAC unit changes | none | 0 and 0 at all three corners | phi2rd runs, schematic |
 | x1 and x2 peak | | 0.289 and 0.127 V (typical), 0.260 and 0.118 V (slow_cold), 0.253 and 0.142 V (fast_hot) | phi2rd runs, schematic |
 | x1 and x2 movement over the last ns of phase 2 | | 0.09 and 0.01 mV (typical), 0.77 and 2.24 mV (slow_cold), 0.54 and 0.01 mV (fast_hot) | phi2rd runs, schematic |
@@ -54,8 +54,8 @@ final CI run.
 | Whole modulator at ss, 1.08 V, 85 C (crossed corner) | at most -40 dBc | -60.75 dBc, x1 peak 0.238 V | make tran CORNER=ss VDD=1.08 TEMP=85 at commit 339db30, schematic |
 | Robustness run, 12 segments of 550 cycles at the sign-off setting | every run finishes | 0 stops; residual -66.77 to -60.65 dBc | make robust (slow_cold and fast_hot at commit 652e1a5, typical 2 and 3 at 88ff882), typical 0 and 1 as the CI run's record |
 | Start-up settling after 90% supply | at most 2 us | 0.106, 0.107, 0.106 us (typical, slow_cold, fast_hot) | final CI run, with phi2rd, schematic |
-| OTA1 UGF, 3 corners x 3 temperatures | at least 200 MHz | 316.9 to 523.0 MHz | earlier CI run of signoff/ota1.toml, extracted |
-| OTA1 phase margin | at least 60 deg | 70.5 deg worst | signoff sim of the ota1 bench, extracted |
+| OTA1 UGF, 3 corners x 3 temperatures | at least 200 MHz | 316.9 to 523.0 MHz | earlier CI run of signoff/ota1.toml, extracted OTA1, estimated array load |
+| OTA1 phase margin | at least 60 deg | 70.5 deg worst | signoff sim of the ota1 bench, extracted OTA1, estimated array load |
 | Comparator decision at 1 mV | at most 1 ns | 0.35, 0.62, 0.25 ns (typical, slow_cold, fast_hot) | signoff sim comparator, schematic, with phi2rd; 0.631 ns worst in the CI run before phi2rd |
 | Comparator preamplifier gain | at least 15 | 29.0, 38.2, 17.3 | signoff sim comparator, schematic, with phi2rd |
 | Comparator threshold sigma, t1, t3 and -t3, 30 samples | at most 1.7 mV | 0.47 to 1.30 mV, worst -t3 at fast_hot | make sigma (signoff run of benches/quantizer.toml), schematic, before phi2rd, not rerun |
@@ -75,6 +75,12 @@ final CI run.
 | Ideal loop, 8 levels, all parameters ideal | about 67 dB (63.5 dB with both zeros at DC) | 67.36 dB (63.96 dB with Cg = 0) | model run with ideal parameters, model |
 | CPU of one model bench job | about 2 to 3 minutes aimed | 385 to 391 s (typical), 394 to 398 s (slow_cold), 343 to 352 s (fast_hot) | signoff sim, cpu_s of the model bench |
 | Model agreement | within 3 dB | not measured: the modulator bench does not yet run the noise-free model | |
+
+The OTA1 rows load the extracted OTA1 with an estimated array load (typed capacitors and
+about 30 fF of wiring a node, benches/ota1.sp); the drawn array's wiring, which that load
+leaves out, lowers the UGF and raises the phase margin. The untrimmed offset is the
+schematic array's with nominal devices; the drawn array's unequal P and N wiring adds a
+larger systematic offset that this figure does not include.
 
 The analog netlist holds 654 transistors (644 before phi2rd). A typical-corner cycle costs 7.7 s of CPU in
 the CI run (7.6 to 7.9 s in every modulator and ripple run there), against the 2.5 s aim.
