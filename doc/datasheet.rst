@@ -130,8 +130,7 @@ between the locked corners.
 OTA1's open-loop response, extracted OTA1 with the bench's estimated array load, at
 typical and 27 C is shown below (signoff run of signoff/ota1.toml at commit 4334f69,
 replotted by doc/plot_ota1.py): UGF 409 MHz and phase margin 72.5 deg, as the bench
-printed. The drawn array's wiring, which that load leaves out, lowers the UGF and raises
-the phase margin.
+printed.
 
 .. image:: ota1_open_loop.png
 
