@@ -304,15 +304,15 @@ which kept those runs. The following table gives the in-band level and the
 1.1 MHz level of the x1 step difference, and the largest difference in the last T change
 of a cycle, against the reference (bounds -76 dBc, -70 dBFS and 50 ps).
 
-===============================  ==============================  ==============================
-Setting                          slow_cold                       fast_hot
-===============================  ==============================  ==============================
-convergence run, reltol 1e-5     -92.8 dBc (white), 252.6 ps     -116.0 dBc (white), 2.1 ps
-gear, trtol 1                    -70.4 dBc, -87.8 dBFS, 319.5 ps stopped at 4.45 us
-gear, xtrtol 7, guard            -69.4 dBc, -87.6 dBFS, 277.1 ps -82.2 dBc, -93.6 dBFS, 142.9 ps
-trapezoidal, trtol 1, guard      -83.5 dBc, -95.0 dBFS, 251.6 ps -103.9 dBc, -116.5 dBFS, 153.2 ps
-trapezoidal, xtrtol 7, guard     -69.9 dBc, -84.9 dBFS, 435.7 ps stopped at 88 ns
-===============================  ==============================  ==============================
+===============================  ===============================  =================================
+Setting                          slow_cold                        fast_hot
+===============================  ===============================  =================================
+convergence run, reltol 1e-5     -92.8 dBc (white), 252.6 ps      -116.0 dBc (white), 2.1 ps
+gear, trtol 1                    -70.4 dBc, -87.8 dBFS, 319.5 ps  stopped at 4.45 us
+gear, xtrtol 7, guard            -69.4 dBc, -87.6 dBFS, 277.1 ps  -82.2 dBc, -93.6 dBFS, 142.9 ps
+trapezoidal, trtol 1, guard      -83.5 dBc, -95.0 dBFS, 251.6 ps  -103.9 dBc, -116.5 dBFS, 153.2 ps
+trapezoidal, xtrtol 7, guard     -69.9 dBc, -84.9 dBFS, 435.7 ps  stopped at 88 ns
+===============================  ===============================  =================================
 
 Only the trapezoidal method at trtol 1 with the guard meets the in-band and 1.1 MHz
 bounds at both corners, so the sign-off decks now use it. The start-up bench keeps gear
@@ -336,16 +336,16 @@ trapezoidal method at trtol 1. They ran on the netlist of commit 61cf949 against
 kept reference, at most eight ngspice processes on eight cores. The CPU figures are
 from the runs' rusage.
 
-===============================  ==============================  ==============================
-Setting                          slow_cold                       fast_hot
-===============================  ==============================  ==============================
-reltol 5e-3, guard               -81.8 dBc, -91.0 dBFS, 517.3 ps -98.4 dBc, -107.5 dBFS, 67.2 ps
-                                 7.56 s a cycle                  7.65 s a cycle
-reltol 1e-2, guard               -78.9 dBc, -88.3 dBFS, 316.1 ps stopped at 1.988 us
+===============================  ===============================  ===============================
+Setting                          slow_cold                        fast_hot
+===============================  ===============================  ===============================
+reltol 5e-3, guard               -81.8 dBc, -91.0 dBFS, 517.3 ps  -98.4 dBc, -107.5 dBFS, 67.2 ps
+                                 7.56 s a cycle                   7.65 s a cycle
+reltol 1e-2, guard               -78.9 dBc, -88.3 dBFS, 316.1 ps  stopped at 1.988 us
                                  6.73 s a cycle
-reltol 3e-3, no guard            stopped at 5.813 us             stopped at 5.150 us
-reltol 1e-2, no guard            stopped at 2.039 us             stopped at 188 ns
-===============================  ==============================  ==============================
+reltol 3e-3, no guard            stopped at 5.813 us              stopped at 5.150 us
+reltol 1e-2, no guard            stopped at 2.039 us              stopped at 188 ns
+===============================  ===============================  ===============================
 
 Without the guard the trapezoidal method stops at both corners even at reltol 3e-3,
 within 233 and 206 cycles, where the guarded sign-off setting has finished every run
@@ -690,16 +690,16 @@ modulator bench at commit f845a4c, six segments of 550 cycles at once at the sig
 setting). All six finished. The following table compares them with the CI run of commit
 652e1a5 on the netlist before the change.
 
-===========================  ========================  ========================  ========================
-Figure                       typical                   slow_cold                 fast_hot
-===========================  ========================  ========================  ========================
-residual_dbc                 -63.15 to -65.01          -62.06 to -64.42          -64.02 to -63.04
-summer_disagreements         42 to 0                   0 to 18                   54 to 0
-late decisions, unit changes 0 and 0                   0 and 0                   0 and 0
-x1_peak_v                    0.239 to 0.289            0.242 to 0.260            0.250 to 0.253
-vdda_mw                      0.938 to 0.943            0.748 to 0.752            1.146 to 1.153
-cpu_s_per_cycle, after       7.49                      7.45                      7.40
-===========================  ========================  ========================  ========================
+============================  ========================  ========================  ========================
+Figure                        typical                   slow_cold                 fast_hot
+============================  ========================  ========================  ========================
+residual_dbc                  -63.15 to -65.01          -62.06 to -64.42          -64.02 to -63.04
+summer_disagreements          42 to 0                   0 to 18                   54 to 0
+late decisions, unit changes  0 and 0                   0 and 0                   0 and 0
+x1_peak_v                     0.239 to 0.289            0.242 to 0.260            0.250 to 0.253
+vdda_mw                       0.938 to 0.943            0.748 to 0.752            1.146 to 1.153
+cpu_s_per_cycle, after        7.49                      7.45                      7.40
+============================  ========================  ========================  ========================
 
 Every run of the CI run of 652e1a5 cost 7.6 to 7.9 s of CPU a cycle. The 18 disagreements at slow_cold are not explained. The accuracy study (1.9) and the
 robustness run have not been rerun on this netlist, so the phase joins the main netlist
